@@ -1,0 +1,25 @@
+* sequencer and core, with their sources
+
+vdvdd dvdd 0 {dvdd}
+
+* reference and bias current, each through 1 kOhm
+vref_src vref_src 0 0.5
+rref vref_src vref 1k
+iref 0 ibias_src 5u
+rbias_par ibias_src 0 10meg
+rbias ibias_src ibias 1k
+
+* 1 MHz clock with 5 ns edges, through 1 kOhm
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 1k
+
+* static trim, code 4
+rtrim2 dvdd trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
++ matlo_seqd
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok
++ matlo_core
+xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1

@@ -1,0 +1,22 @@
+matlo: output noise from 10 Hz to 100 kHz at 1 mA, noiseless reference
+
+.include $ROOT/benches/include/core.inc
+vin vin 0 {vdd}
+.param settling=1
+.include $ROOT/benches/include/static.inc
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok matlo_core
+.include $ROOT/benches/include/load.inc
+
+.control
+* settle the regulator in a transient, then reload the circuit with that state as its first guess
+tran 0.2u 50u 0 50n
+set filetype=ascii
+write settle.raw
+shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp
+source settled.sp
+noise v(vout) iload_ref dec 20 10 100k
+setplot noise2
+let total = onoise_total*1e6
+echo "vout_uvrms = $&total"
+.endc
+.end

@@ -1,0 +1,45 @@
+matlo: loop gain by double injection at the ota input
+
+.include $ROOT/benches/include/core.inc
+vin vin 0 {vdd}
+.param settling=1
+.include $ROOT/benches/include/static.inc
+xloop vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok fbo fbi
++ matlo_loop
+.include $ROOT/benches/include/load.inc
+
+* injection: series voltage, then shunt current
+.param vinj=0 iinj=0
+vinj fbi fbo dc 0 ac {vinj}
+iinj 0 fbi dc 0 ac {iinj}
+
+.control
+* settle the regulator in a transient, then reload the circuit with that state as its first guess
+tran 0.2u 50u 0 30n
+set filetype=ascii
+write settle.raw
+shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp
+source settled.sp
+alterparam vinj=1
+alterparam iinj=0
+reset
+ac dec 20 10 100meg
+let v_first = v(fbi)
+let i_first = i(vinj)
+set first = $curplot
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 20 10 100meg
+let ratio = 2*({$first}.i_first*v(fbi) - {$first}.v_first*i(vinj)) + {$first}.v_first + i(vinj)
+let loop_gain = -1/(1-1/ratio)
+let gain_db = db(loop_gain)
+let phase = 180/pi*cph(loop_gain)
+meas ac ugf when gain_db=0 fall=1
+meas ac phase_ugf find phase when gain_db=0 fall=1
+let margin = 180 + phase_ugf
+let ugf_khz = ugf/1e3
+echo "pm_deg = $&margin"
+echo "ugf_khz = $&ugf_khz"
+.endc
+.end

@@ -1,0 +1,273 @@
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+from matlo import trim
+
+LOADS_UA = (0, 2000)
+LIMITS = pathlib.Path("signoff/matlo.limits.toml")
+TYPICAL_CORNER = "tt"
+NGSPICE_SECONDS = 900
+PDK = "ihp-sg13g2"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+LIB_LINE = re.compile(r"\.lib\s+(\S+)\s+(mos|res|cap|hbt|dio)_([a-z]+?)(_mismatch|_stat)?", re.IGNORECASE)
+PARAM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def typical_corner(root):
+    corners = tomllib.loads((root / LIMITS).read_text())["corner"]
+    for corner in corners:
+        if corner["name"] == TYPICAL_CORNER:
+            return corner
+    raise BenchError(f"{LIMITS} has no corner named {TYPICAL_CORNER}")
+
+
+def typical_header(corner_header, corner):
+    """The corner header moved to the typical corner, keeping its seed and so its mismatch draw."""
+    sections = {
+        "mos": corner["process"],
+        "res": corner.get("res", "typ"),
+        "cap": corner.get("cap", "typ"),
+        "hbt": corner.get("hbt", "typ"),
+        "dio": corner["process"],
+    }
+    params = dict(corner.get("params", {}), vdd=corner["vdd"])
+    lines, seeds = [], 0
+    for line in corner_header.splitlines():
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".lib"):
+            match = LIB_LINE.fullmatch(stripped)
+            if not match:
+                raise BenchError(f"unknown model section in the header: {stripped}")
+            path, device, _, variant = match.groups()
+            if variant and variant.lower() == "_stat":
+                raise BenchError(f"process variation is not supported here: {stripped}")
+
+            # the diode models have no mismatch section
+            suffix = variant if variant and device.lower() != "dio" else ""
+            line = f".lib {path} {device}_{sections[device.lower()]}{suffix}"
+        elif lowered.startswith(".temp"):
+            line = f".temp {corner['temp']}"
+        elif lowered.startswith(".param"):
+            match = PARAM_LINE.fullmatch(stripped)
+            if not match or match.group(1) not in params:
+                raise BenchError(f"no typical value for the header line: {stripped}")
+            line = f".param {match.group(1)}={params[match.group(1)]}"
+        elif lowered.startswith(".option") and "seed" in lowered:
+            seeds += 1
+        lines.append(line)
+    if seeds != 1:
+        raise BenchError(f"the header must set the seed exactly once, found {seeds}")
+    return "\n".join(lines) + "\n"
+
+
+WAKE_END_US = 45
+SEGMENT_US = 15
+EDGE_US = 1.0
+
+
+def snake(points):
+    """Points with the loads in rising order and the codes snaking within each load.
+
+    The load only ever steps up, because a step down leaves VOUT high for several
+    microseconds, with only the divider to discharge it.
+    """
+    ordered = []
+    for index, load in enumerate(sorted({load for _, load in points})):
+        codes = sorted(code for code, point_load in points if point_load == load)
+        ordered += [(code, load) for code in (codes if index % 2 == 0 else codes[::-1])]
+    return ordered
+
+
+def steps(values, scale=1.0):
+    """A pwl that holds values[k] in segment k, changing at the segment boundaries."""
+    pairs = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        boundary = WAKE_END_US + SEGMENT_US * (index - 1)
+        pairs += [(boundary, values[index - 1]), (boundary + EDGE_US, values[index])]
+    return "pwl(" + " ".join(f"{time}u {value * scale:.6g}" for time, value in pairs) + ")"
+
+
+def deck(root, header, netlist, points):
+    points = snake(points)
+    sources = [header, netlist, root / "spice/matlo_ea.spice", root / "spice/matlo_core.spice"]
+    lines = ["* matlo output accuracy, settled points of one transient"]
+    lines += [f'.include "{path}"' for path in sources]
+    lines += [
+        "",
+        "vin vin 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        "vref vref_source 0 0.5",
+        "rref vref_source vref 1k",
+        "vbias bias_supply 0 1.2",
+        "ibias bias_supply bias_source 5u",
+        "rbias bias_source ibias 1k",
+        "",
+        "* wake in the sequencer's order, then hold",
+        "ven en_source 0 pwl(0 0 1u 0 1.005u {dvdd})",
+        "ren en_source en 1k",
+        "vbias_en bias_en_source 0 pwl(0 0 12u 0 12.005u {dvdd})",
+        "rbias_en bias_en_source bias_en 1k",
+        "vrun run_source 0 pwl(0 0 16u 0 16.005u {dvdd})",
+        "rrun run_source run 1k",
+        "",
+        "* one-hot code and load, one segment a point",
+    ]
+    codes = [code for code, _ in points]
+    for code in trim.CODES:
+        level = [1.0 if active == code else 0.0 for active in codes]
+        lines.append(f"vsel{code} sel{code}_source 0 {steps(level)}")
+        lines.append(f"rsel{code} sel{code}_source sel{code} 1k")
+    lines += [
+        "",
+        "* nmos mirror load, which cannot pull vout below vss before the regulator wakes",
+        f"iload_ref 0 load_gate {steps([load for _, load in points], 1e-6)}",
+        "xload_ref load_gate load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40",
+        "xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40",
+        "",
+        "xdut vin 0 dvdd vref ibias en bias_en run "
+        + " ".join(f"sel{code}" for code in trim.CODES)
+        + " vout pg_cmp vin_ok matlo_core",
+        "",
+        "* the monitor comes last, so it takes its mismatch after every device of the core",
+        "xmonitor 0 0 0 0 sg13_hv_nmos w=1u l=1u",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        f"tran 0.2u {WAKE_END_US + SEGMENT_US * (len(points) - 1)}u",
+    ]
+    for index, (code, load_ua) in enumerate(points):
+        end_us = WAKE_END_US + SEGMENT_US * index
+        lines.append(f"meas tran settled{index} avg v(vout) from={end_us - 1}u to={end_us}u")
+        lines.append(f'echo "vout_code{code}_load{load_ua}ua = $&settled{index}"')
+    lines += [f"let {trim.MONITOR_NAME} = @n.xmonitor.nsg13_hv_nmos[delvto]", f"print {trim.MONITOR_NAME}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ngspice can stall on the kit's pnpMPA with a time step too small, at a point that moves with
+# the step limit, so a stalled run is repeated with the next limit before the sample fails
+MAX_STEPS = ("", "50n", "20n", "100n")
+STALL = "timestep too small"
+
+
+def simulate(folder, name, text):
+    deck_path = folder / f"{name}.sp"
+    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    for attempt, max_step in enumerate(MAX_STEPS):
+        deck_text = text
+        if max_step:
+            deck_text = re.sub(r"^(tran \S+ \S+)$", rf"\1 0 {max_step}", text, flags=re.M)
+        deck_path.write_text(deck_text)
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck_path.name],
+                cwd=folder, env=env, capture_output=True, text=True, timeout=NGSPICE_SECONDS,
+            )
+        except FileNotFoundError:
+            raise BenchError("ngspice is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice ran past {NGSPICE_SECONDS} s on {deck_path}") from None
+        (folder / f"{name}.log").write_text(result.stdout)
+        (folder / f"{name}.err").write_text(result.stderr)
+        stalled = STALL in (result.stdout + result.stderr).lower()
+        if not stalled:
+            break
+        print(f"{name}: stalled with step limit {max_step or 'default'}, attempt {attempt + 1}")
+    if result.returncode:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck_path}")
+    trim.check_log(result.stdout + "\n" + result.stderr)
+    return result.stdout
+
+
+class Sample:
+    def __init__(self, root, folder, header, netlist):
+        self.root, self.folder = root, folder
+        self.header, self.netlist = header, netlist
+        self.runs = 0
+        self.monitor = None
+
+    def measure(self, label, points):
+        self.runs += 1
+        log = simulate(self.folder, f"{label}_{self.runs}", deck(self.root, self.header, self.netlist, points))
+        monitor = trim.parse_monitor(log)
+        if self.monitor is None:
+            self.monitor = monitor
+        elif not math.isclose(monitor, self.monitor, rel_tol=1e-9, abs_tol=1e-15):
+            raise BenchError(f"the mismatch draw moved between runs: delvto {self.monitor} then {monitor}")
+        return trim.parse_points(log, points)
+
+
+def errors_by_code(volts, codes):
+    return {code: [trim.error_pct(volts[code, load]) for load in LOADS_UA] for code in codes}
+
+
+def environment_path(name):
+    if not os.environ.get(name):
+        raise BenchError(f"{name} is not set")
+    return pathlib.Path(os.environ[name])
+
+
+def main():
+    root = pathlib.Path.cwd()
+    folder = environment_path("SIGNOFF_DIR")
+    corner_header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    spiceinit = PDK_ROOT / PDK / "libs.tech/ngspice/.spiceinit"
+    for path in (root / "spice/matlo_ea.spice", root / "spice/matlo_core.spice", corner_header, netlist, spiceinit):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+
+    header = folder / "typical_header.spice"
+    header.write_text(typical_header(corner_header.read_text(), typical_corner(root)))
+
+    typical = Sample(root, folder, header, netlist)
+    corner = Sample(root, folder, corner_header, netlist)
+
+    # codes are ranked by the mean error over the loads, which centres the load regulation on 1.2 V
+    mean_errors = {}
+    while codes := trim.codes_to_run(mean_errors):
+        volts = typical.measure("typical", [(code, load) for code in codes for load in LOADS_UA])
+        for code, errors in errors_by_code(volts, codes).items():
+            mean_errors[code] = sum(errors) / len(errors)
+    chosen = trim.best_code(mean_errors)
+
+    codes = sorted({trim.NOMINAL_CODE, chosen})
+    volts = corner.measure("corner", [(code, load) for code in codes for load in LOADS_UA])
+    errors = errors_by_code(volts, codes)
+    if not math.isclose(typical.monitor, corner.monitor, rel_tol=1e-9, abs_tol=1e-15):
+        raise BenchError(
+            f"typical and corner runs drew different mismatch: delvto {typical.monitor} and {corner.monitor}"
+        )
+
+    for code in sorted(mean_errors):
+        print(f"typical code {code}: mean error {mean_errors[code]:+.4f} %")
+    print(f"monitor delvto, typical and corner runs: {typical.monitor * 1e3:.6f} mV and {corner.monitor * 1e3:.6f} mV")
+    print(f"monitor_delvto_mv = {corner.monitor * 1e3:.6f}")
+    print(f"trim_code = {chosen}")
+    for error in errors[trim.NOMINAL_CODE]:
+        print(f"untrimmed_err_pct = {error:.4f}")
+    for error in errors[chosen]:
+        print(f"vout_err_pct = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"accuracy: {error}", file=sys.stderr)
+        sys.exit(1)

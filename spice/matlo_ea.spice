@@ -1,0 +1,13 @@
+* matlo_ea: error amplifier with its body-bias generator and miller capacitor
+
+.subckt matlo_ea VIN VSS EN INP INN OUT VOUT CSC NWC VBN VBNC VBNS VBPC
+xota VIN VSS INP INN OUT CSP NWP NWT VBN VBNC VBNS VBPC matlo_ota
+xgen VIN VSS VBN EN CSP CSC NWP NWT NWC matlo_bbgen
+
+* miller capacitor, 40 pF in five plates
+xcc1 VOUT OUT cap_cmim w=73u l=73u
+xcc2 VOUT OUT cap_cmim w=73u l=73u
+xcc3 VOUT OUT cap_cmim w=73u l=73u
+xcc4 VOUT OUT cap_cmim w=73u l=73u
+xcc5 VOUT OUT cap_cmim w=73u l=73u
+.ends

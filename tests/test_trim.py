@@ -1,0 +1,205 @@
+import math
+import pathlib
+
+import pytest
+
+from matlo import accuracy, trim
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).parent.parent
+POINTS_5_6 = [(5, 0), (5, 2000), (6, 0), (6, 2000)]
+
+
+def sample_error(offset_pct, code):
+    vout = trim.NOMINAL_VOLTS * (1 + offset_pct / 100) * (1 + (code - trim.NOMINAL_CODE) / 100)
+    return trim.error_pct(vout)
+
+
+def search(offset_pct):
+    errors, batches = {}, []
+    while codes := trim.codes_to_run(errors):
+        batches.append(codes)
+        errors.update({code: sample_error(offset_pct, code) for code in codes})
+    return trim.best_code(errors), batches
+
+
+# code steps and errors
+
+def test_code_targets():
+    assert trim.target_volts(0) == pytest.approx(1.152)
+    assert trim.target_volts(4) == pytest.approx(1.2)
+    assert trim.target_volts(7) == pytest.approx(1.236)
+
+
+def test_error_sign():
+    assert trim.error_pct(1.2276) == pytest.approx(2.3)
+    assert trim.error_pct(1.1808) == pytest.approx(-1.6)
+
+
+# known answers
+
+@pytest.mark.parametrize(
+    "offset_pct, predicted, window",
+    [(2.3, 2, [1, 2, 3]), (-1.6, 6, [5, 6, 7]), (0.4, 4, [3, 5]), (-0.6, 5, [5, 6]), (3.5, 0, [0, 1]), (-6.0, 7, [6, 7])],
+)
+def test_prediction(offset_pct, predicted, window):
+    assert trim.predict_code(offset_pct) == predicted
+    assert trim.codes_to_run({4: offset_pct}) == window
+
+
+def test_high_sample_picks_code_2():
+    # 1.023 x (0.97, 0.98, 0.99) gives -0.769 %, +0.254 % and +1.277 %
+    assert sample_error(2.3, 1) == pytest.approx(-0.7690)
+    assert sample_error(2.3, 2) == pytest.approx(0.2540)
+    assert sample_error(2.3, 3) == pytest.approx(1.2770)
+    assert search(2.3) == (2, [[4], [1, 2, 3]])
+
+
+def test_low_sample_picks_code_6():
+    # 0.984 x (1.01, 1.02, 1.03) gives -0.616 %, +0.368 % and +1.352 %
+    assert sample_error(-1.6, 5) == pytest.approx(-0.6160)
+    assert sample_error(-1.6, 6) == pytest.approx(0.3680)
+    assert sample_error(-1.6, 7) == pytest.approx(1.3520)
+    assert search(-1.6) == (6, [[4], [5, 6, 7]])
+
+
+def test_search_walks_past_a_short_step():
+    # steps of 0.6 % put the best code beyond the predicted window
+    errors = {code: 2.3 + 0.6 * (code - 4) for code in trim.CODES}
+    measured = {}
+    while codes := trim.codes_to_run(measured):
+        measured.update({code: errors[code] for code in codes})
+    assert trim.best_code(measured) == 0
+    assert sorted(measured) == [0, 1, 2, 3, 4]
+
+
+# the choice follows the value
+
+@pytest.mark.parametrize(
+    "errors, best",
+    [
+        ({3: 0.2, 4: -0.9}, 3),
+        ({3: -0.9, 4: 0.2}, 4),
+        ({4: -0.9, 3: 0.2}, 3),
+        ({5: -0.3, 6: 0.4}, 5),
+        ({5: 0.4, 6: -0.3}, 6),
+        ({1: 1.1, 2: 0.1, 3: -0.8}, 2),
+        ({1: -0.05, 2: 0.9, 3: 1.9}, 1),
+        ({1: 1.9, 2: 0.9, 3: -0.05}, 3),
+        ({4: 0.5, 5: -0.5}, 4),
+    ],
+)
+def test_best_code(errors, best):
+    assert trim.best_code(errors) == best
+
+
+@pytest.mark.parametrize("errors", [{}, {3: math.nan, 4: 0.1}, {8: 0.1}])
+def test_best_code_rejects(errors):
+    with pytest.raises(ValueError):
+        trim.best_code(errors)
+
+
+def test_prediction_rejects_nan():
+    with pytest.raises(ValueError):
+        trim.predict_code(math.nan)
+
+
+# simulator output
+
+def test_recorded_log():
+    text = (CASES / "op_codes_5_6.log").read_text()
+    trim.check_log(text)
+    volts = trim.parse_points(text, POINTS_5_6)
+    assert volts == {
+        (5, 0): 1.2027807077,
+        (5, 2000): 1.1967019141,
+        (6, 0): 1.2163261233,
+        (6, 2000): 1.2101772957,
+    }
+    assert trim.parse_monitor(text) == 1.2843996953e-02
+
+
+def test_point_not_run():
+    text = (CASES / "op_codes_5_6.log").read_text()
+    with pytest.raises(trim.SimulationOutputError):
+        trim.parse_points(text, POINTS_5_6[:3])
+
+
+@pytest.mark.parametrize(
+    "case", ["op_empty.log", "op_missing_point.log", "op_nan.log", "op_text.log", "op_no_value.log", "op_aborted.log"]
+)
+def test_bad_points(case):
+    with pytest.raises(trim.SimulationOutputError):
+        trim.parse_points((CASES / case).read_text(), POINTS_5_6)
+
+
+@pytest.mark.parametrize("case", ["op_empty.log", "op_no_monitor.log", "op_monitor_moved.log"])
+def test_bad_monitor(case):
+    with pytest.raises(trim.SimulationOutputError):
+        trim.parse_monitor((CASES / case).read_text())
+
+
+@pytest.mark.parametrize("case", ["op_aborted.log", "op_aborted.err"])
+def test_aborted_run(case):
+    with pytest.raises(trim.SimulationOutputError):
+        trim.check_log((CASES / case).read_text())
+
+
+# typical header
+
+def test_typical_header():
+    corner = accuracy.typical_corner(ROOT)
+    assert corner == {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "params": {"dvdd": 1.2}}
+    header = accuracy.typical_header((CASES / "header_ss_cold.spice").read_text(), corner)
+    assert header == (CASES / "header_ss_cold_typical.spice").read_text()
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        (".option seed=1", "* no seed"),
+        (".param dvdd=1.08", ".param vddio=3.3"),
+        ("mos_ss_mismatch", "mos_ss_stat"),
+        ("res_wcs_mismatch", "rfmos_wcs"),
+    ],
+)
+def test_typical_header_rejects(change):
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "params": {"dvdd": 1.2}}
+    header = (CASES / "header_ss_cold.spice").read_text().replace(*change)
+    with pytest.raises(accuracy.BenchError):
+        accuracy.typical_header(header, corner)
+
+
+# deck
+
+def pwl_at(line, time_us):
+    words = line.split("pwl(", 1)[1].rstrip(")").split()
+    pairs = [(float(words[k].rstrip("u")), float(words[k + 1])) for k in range(0, len(words), 2)]
+    value = pairs[0][1]
+    for at, level in pairs:
+        if at <= time_us:
+            value = level
+    return value
+
+
+def test_deck_sets_each_point():
+    points = [(4, 0), (4, 2000), (2, 0), (2, 2000), (7, 2000)]
+    text = accuracy.deck(ROOT, pathlib.Path("header.spice"), pathlib.Path("cells.spice"), points)
+    netlist, control = text.split(".control", 1)
+    sources = {line.split()[0]: line for line in netlist.splitlines() if "pwl(" in line}
+
+    seen = []
+    for line in control.splitlines():
+        words = line.split()
+        if words[:2] == ["meas", "tran"]:
+            start_us = float(words[5].split("=")[1].rstrip("u"))
+            end_us = float(words[6].split("=")[1].rstrip("u"))
+            middle = (start_us + end_us) / 2
+            active = [code for code in range(8) if pwl_at(sources[f"vsel{code}"], middle) == 1.0]
+            load_ua = pwl_at(sources["iload_ref"], middle) * 1e6
+            assert len(active) == 1
+            assert pwl_at(sources["iload_ref"], start_us - 5) * 1e6 == pytest.approx(load_ua)
+            seen.append((active[0], round(load_ua)))
+    assert sorted(seen) == sorted(points)
+    assert len(seen) == len(points)
+    assert text.index("xdut ") < text.index("xmonitor ")
