@@ -40,13 +40,13 @@ C {sg13g2_pr/cap_cpara.sym} 1260 0 0 0 {name=CT model=cparasitic spiceprefix=X C
 C {lab_pin.sym} 1260 -30 0 0 {name=l3_c0 lab=VBT}
 C {lab_pin.sym} 1260 30 0 0 {name=l3_c1 lab=VSS}
 T {gate wire} 1320 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPA model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPA model=sg13_hv_pmos spiceprefix=X w=120u l=3u ng=24 m=1}
 C {lab_pin.sym} 20 230 0 0 {name=l4_D lab=FA}
 C {lab_pin.sym} -20 200 0 1 {name=l4_G lab=INP}
 C {lab_pin.sym} 20 170 0 0 {name=l4_S lab=CSP}
 C {lab_pin.sym} 20 200 0 0 {name=l4_B lab=NWP}
-T {weak inversion near 2.9 uA, gm near 80 uS} 60 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=MPB model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=8 m=1}
+T {weak inversion near 2.9 uA, large area for low flicker noise} 60 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=MPB model=sg13_hv_pmos spiceprefix=X w=120u l=3u ng=24 m=1}
 C {lab_pin.sym} 440 230 0 0 {name=l5_D lab=FB}
 C {lab_pin.sym} 400 200 0 1 {name=l5_G lab=INN}
 C {lab_pin.sym} 440 170 0 0 {name=l5_S lab=CSP}
@@ -56,13 +56,13 @@ C {sg13g2_pr/cap_cpara.sym} 840 200 0 0 {name=CS model=cparasitic spiceprefix=X 
 C {lab_pin.sym} 840 170 0 0 {name=l6_c0 lab=CSP}
 C {lab_pin.sym} 840 230 0 0 {name=l6_c1 lab=VSS}
 T {common source wire} 900 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 200 0 0 {name=MNA model=sg13_hv_nmos spiceprefix=X w=18u l=8u ng=18 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 200 0 0 {name=MNA model=sg13_hv_nmos spiceprefix=X w=36u l=16u ng=18 m=1}
 C {lab_pin.sym} 1280 170 0 0 {name=l7_D lab=FA}
 C {lab_pin.sym} 1240 200 0 1 {name=l7_G lab=VBNS}
 C {lab_pin.sym} 1280 230 0 0 {name=l7_S lab=VSS}
 C {lab_pin.sym} 1280 200 0 0 {name=l7_B lab=VSS}
-T {eighteen low-gm units, 9 uA, well above the whole pair current} 1320 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNB model=sg13_hv_nmos spiceprefix=X w=18u l=8u ng=18 m=1}
+T {eighteen low-gm units, 9 uA, well above the whole pair current, long for low flicker noise} 1320 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNB model=sg13_hv_nmos spiceprefix=X w=36u l=16u ng=18 m=1}
 C {lab_pin.sym} 20 370 0 0 {name=l8_D lab=FB}
 C {lab_pin.sym} -20 400 0 1 {name=l8_G lab=VBNS}
 C {lab_pin.sym} 20 430 0 0 {name=l8_S lab=VSS}
@@ -88,13 +88,13 @@ C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CFB model=cparasitic spiceprefix=X C
 C {lab_pin.sym} 0 570 0 0 {name=l12_c0 lab=FB}
 C {lab_pin.sym} 0 630 0 0 {name=l12_c1 lab=VSS}
 T {fold wire} 60 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=MLA model=sg13_hv_pmos spiceprefix=X w=96u l=2u ng=24 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=MLA model=sg13_hv_pmos spiceprefix=X w=192u l=4u ng=24 m=1}
 C {lab_pin.sym} 440 630 0 0 {name=l13_D lab=LA}
 C {lab_pin.sym} 400 600 0 1 {name=l13_G lab=XA}
 C {lab_pin.sym} 440 570 0 0 {name=l13_S lab=VIN}
 C {lab_pin.sym} 440 600 0 0 {name=l13_B lab=VIN}
-T {about 6 uA, as twelve pmos units} 480 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MLB model=sg13_hv_pmos spiceprefix=X w=96u l=2u ng=24 m=1}
+T {about 6 uA, large area for low flicker noise within 0.2 V of vsd} 480 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MLB model=sg13_hv_pmos spiceprefix=X w=192u l=4u ng=24 m=1}
 C {lab_pin.sym} 860 630 0 0 {name=l14_D lab=LB}
 C {lab_pin.sym} 820 600 0 1 {name=l14_G lab=XA}
 C {lab_pin.sym} 860 570 0 0 {name=l14_S lab=VIN}

@@ -23,12 +23,12 @@ C {ipin.sym} -400 520 0 0 {name=p14 lab=SEL4}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=SEL5}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=SEL6}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=SEL7}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=620u l=0.5u ng=124 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=1240u l=0.5u ng=248 m=1}
 C {lab_pin.sym} 20 30 0 0 {name=l0_D lab=VOUT}
 C {lab_pin.sym} -20 0 0 1 {name=l0_G lab=GATE}
 C {lab_pin.sym} 20 -30 0 0 {name=l0_S lab=VIN}
 C {lab_pin.sym} 20 0 0 0 {name=l0_B lab=VIN}
-T {2 mA at code 7 with the gate above 0.45 V at every corner} 60 -60 0 0 0.18 0.18 {}
+T {wide, so a load step needs little gate swing; at ff_hot and 10 uA the gate stays within reach of the ota} 60 -60 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 420 0 0 0 {name=CG model=cparasitic spiceprefix=X C=50f}
 C {lab_pin.sym} 420 -30 0 0 {name=l1_c0 lab=GATE}
 C {lab_pin.sym} 420 30 0 0 {name=l1_c1 lab=VSS}
@@ -105,54 +105,54 @@ C {sg13g2_pr/rppd.sym} 420 800 0 0 {name=RPG model=rppd spiceprefix=X body=VSS w
 C {lab_pin.sym} 420 770 0 0 {name=l17_P lab=TAP1}
 C {lab_pin.sym} 420 830 0 0 {name=l17_M lab=PGFB}
 T {the code 1 node is 97% of 1.2 V, 1 kOhm to the comparator gate} 480 740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MS0 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MS0 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 860 770 0 0 {name=l18_D lab=TAP0}
 C {lab_pin.sym} 820 800 0 1 {name=l18_G lab=SEL0}
 C {lab_pin.sym} 860 830 0 0 {name=l18_S lab=FB}
 C {lab_pin.sym} 860 800 0 0 {name=l18_B lab=VSS}
-T {gate current only, small switch} 900 740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=MS1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {gate current only, wide for low thermal noise in series with the ota input} 900 740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=MS1 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1280 770 0 0 {name=l19_D lab=TAP1}
 C {lab_pin.sym} 1240 800 0 1 {name=l19_G lab=SEL1}
 C {lab_pin.sym} 1280 830 0 0 {name=l19_S lab=FB}
 C {lab_pin.sym} 1280 800 0 0 {name=l19_B lab=VSS}
-T {gate current only, small switch} 1320 740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MS2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {gate current only, wide for low thermal noise in series with the ota input} 1320 740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MS2 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 20 970 0 0 {name=l20_D lab=TAP2}
 C {lab_pin.sym} -20 1000 0 1 {name=l20_G lab=SEL2}
 C {lab_pin.sym} 20 1030 0 0 {name=l20_S lab=FB}
 C {lab_pin.sym} 20 1000 0 0 {name=l20_B lab=VSS}
-T {gate current only, small switch} 60 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=MS3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {gate current only, wide for low thermal noise in series with the ota input} 60 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=MS3 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 440 970 0 0 {name=l21_D lab=TAP3}
 C {lab_pin.sym} 400 1000 0 1 {name=l21_G lab=SEL3}
 C {lab_pin.sym} 440 1030 0 0 {name=l21_S lab=FB}
 C {lab_pin.sym} 440 1000 0 0 {name=l21_B lab=VSS}
-T {gate current only, small switch} 480 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MS4 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {gate current only, wide for low thermal noise in series with the ota input} 480 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MS4 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 860 970 0 0 {name=l22_D lab=TAP4}
 C {lab_pin.sym} 820 1000 0 1 {name=l22_G lab=SEL4}
 C {lab_pin.sym} 860 1030 0 0 {name=l22_S lab=FB}
 C {lab_pin.sym} 860 1000 0 0 {name=l22_B lab=VSS}
-T {gate current only, small switch} 900 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=MS5 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {gate current only, wide for low thermal noise in series with the ota input} 900 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=MS5 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1280 970 0 0 {name=l23_D lab=TAP5}
 C {lab_pin.sym} 1240 1000 0 1 {name=l23_G lab=SEL5}
 C {lab_pin.sym} 1280 1030 0 0 {name=l23_S lab=FB}
 C {lab_pin.sym} 1280 1000 0 0 {name=l23_B lab=VSS}
-T {gate current only, small switch} 1320 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MS6 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {gate current only, wide for low thermal noise in series with the ota input} 1320 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MS6 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 20 1170 0 0 {name=l24_D lab=TAP6}
 C {lab_pin.sym} -20 1200 0 1 {name=l24_G lab=SEL6}
 C {lab_pin.sym} 20 1230 0 0 {name=l24_S lab=FB}
 C {lab_pin.sym} 20 1200 0 0 {name=l24_B lab=VSS}
-T {gate current only, small switch} 60 1140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=MS7 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {gate current only, wide for low thermal noise in series with the ota input} 60 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=MS7 model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 440 1170 0 0 {name=l25_D lab=TAP7}
 C {lab_pin.sym} 400 1200 0 1 {name=l25_G lab=SEL7}
 C {lab_pin.sym} 440 1230 0 0 {name=l25_S lab=FB}
 C {lab_pin.sym} 440 1200 0 0 {name=l25_B lab=VSS}
-T {gate current only, small switch} 480 1140 0 0 0.18 0.18 {}
+T {gate current only, wide for low thermal noise in series with the ota input} 480 1140 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CF model=cparasitic spiceprefix=X C=30f}
 C {lab_pin.sym} 840 1170 0 0 {name=l26_c0 lab=FB}
 C {lab_pin.sym} 840 1230 0 0 {name=l26_c1 lab=VSS}

@@ -4,10 +4,9 @@
 xota VIN VSS INP INN OUT CSP NWP NWT VBN VBNC VBNS VBPC matlo_ota
 xgen VIN VSS VBN EN CSP CSC NWP NWT NWC matlo_bbgen
 
-* miller capacitor, 40 pF in five plates
+* miller capacitor, 32 pF in four plates
 xcc1 VOUT OUT cap_cmim w=73u l=73u
 xcc2 VOUT OUT cap_cmim w=73u l=73u
 xcc3 VOUT OUT cap_cmim w=73u l=73u
 xcc4 VOUT OUT cap_cmim w=73u l=73u
-xcc5 VOUT OUT cap_cmim w=73u l=73u
 .ends

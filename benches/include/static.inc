@@ -1,4 +1,4 @@
-* static drive: enabled, running, trim code from sel
+* static drive: enabled, running, trim code from sel (the deck sets settling and code)
 
 vdvdd dvdd 0 {dvdd}
 
@@ -17,7 +17,6 @@ vbias_en bias_en_source 0 pwl(0 {low} 12u {low} 12.005u {dvdd})
 rbias_en bias_en_source bias_en 1k
 vrun run_source 0 pwl(0 {low} 16u {low} 16.005u {dvdd})
 rrun run_source run 1k
-.param code=4
 rsel0 sel0 sel0_lvl 1k
 rsel1 sel1 sel1_lvl 1k
 rsel2 sel2 sel2_lvl 1k
