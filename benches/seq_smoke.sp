@@ -71,7 +71,7 @@ meas tran before max outputs from=0.1u to=4.9u > /dev/null
 meas tran decoded find v(sel4) at=20u > /dev/null
 meas tran undecoded max others from=10u to=160u > /dev/null
 meas tran run_hold min v(run) from=15u to=160u > /dev/null
-meas tran restarted max v(pgood) from=80.4u to=120u > /dev/null
+meas tran restarted max v(pgood) from=80.4u to=108u > /dev/null
 meas tran after max outputs from=170.5u to=180u > /dev/null
 
 * figures
@@ -81,7 +81,7 @@ let bias_time_us = (t_run - t_bias)*1e6
 let pgood_delay_us = (t_pgood - t_run)*1e6
 let droop_clear_ns = (t_drop - t_droop)*1e9
 let pgood_return_us = (t_back - t_droop)*1e6
-let restart_ok = t_drop gt t_droop and droop_clear_ns lt 50 and restarted lt vlow and pgood_return_us gt 40 and pgood_return_us lt 48
+let restart_ok = t_drop gt t_droop and droop_clear_ns lt 50 and restarted lt vlow and pgood_return_us gt 28 and pgood_return_us lt 36
 
 * checks
 let errors = 0
@@ -97,7 +97,7 @@ end
 if decoded lt vhigh or undecoded gt vlow or run_hold lt vhigh
   let errors = errors + 1
 end
-if pgood_delay_us lt 40 or pgood_delay_us gt 42
+if pgood_delay_us lt 28 or pgood_delay_us gt 30
   let errors = errors + 1
 end
 if restart_ok lt 0.5

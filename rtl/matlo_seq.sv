@@ -13,7 +13,7 @@ module matlo_seq (
 );
 
     localparam int BIAS_CYCLES = 4;
-    localparam int SETTLE_CYCLES = 40;
+    localparam int SETTLE_CYCLES = 28;
 
     logic       arst_n;
     logic [1:0] rst_sync;
