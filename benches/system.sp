@@ -12,7 +12,7 @@ save v(vout) v(pgood) v(dvdd) v(en)
 tran 20n 300u
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_first when pgood_mid=0 rise=1
-meas tran t_second when pgood_mid=0 rise=2
+meas tran t_second when pgood_mid=0 rise=1 from=230u
 meas tran v_idle find v(vout) at=72u
 meas tran v_1ma find v(vout) at=102u
 meas tran v_2ma find v(vout) at=132u
