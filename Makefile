@@ -4,8 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := matlo_bias matlo_bbgen matlo_ota matlo_pass matlo_pgcomp matlo_vgood matlo_ls
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl test system crossings clean
-all: netlists rtl
+.PHONY: all netlists schematics rtl layout test system crossings clean
+all: netlists rtl layout
 
 schematics: $(CELLS:%=cells/%.sch)
 netlists: $(NETLISTS)
@@ -22,6 +22,23 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@
 
 -include rtl/Makefile.inc
+
+# drawn core: magic on the kit's generators, and the schematic that lvs compares with it
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/matlo_ea.gds build/lvs/matlo_ea.spice
+
+# magic exits 0 after some failures, so the gds is removed first and must come back
+build/layout/matlo_ea.gds: layout/matlo_ea.tcl layout/cmim.py spice/matlo_ea.spice cells/matlo_ota.net cells/matlo_bbgen.net
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/matlo_ea.tcl > build/layout/magic.log 2>&1 \
+	  || { grep -v '^Moving' build/layout/magic.log | tail -20; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# a drawn block carries no estimated wire loads
+build/lvs/matlo_ea.spice: build/netlist/matlo_ota.spice build/netlist/matlo_bbgen.spice spice/matlo_ea.spice
+	@mkdir -p build/lvs
+	grep -hiv cparasitic $^ > $@
 
 clean:
 	rm -rf build
