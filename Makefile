@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := matlo_bias matlo_bbgen matlo_ota matlo_pass matlo_pgcomp matlo_vgood matlo_ls
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl layout test system crossings clean
+.PHONY: all netlists schematics rtl layout layout-png test system crossings clean
 all: netlists rtl layout
 
 schematics: $(CELLS:%=cells/%.sch)
@@ -34,6 +34,10 @@ build/layout/matlo_ea.gds: layout/matlo_ea.tcl layout/cmim.py spice/matlo_ea.spi
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/matlo_ea.tcl > build/layout/magic.log 2>&1 \
 	  || { grep -v '^Moving' build/layout/magic.log | tail -20; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the picture in the documents is redrawn by hand, since it is committed
+layout-png: build/layout/matlo_ea.gds
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd out=doc/img/matlo_ea_layout.png
 
 # a drawn block carries no estimated wire loads
 build/lvs/matlo_ea.spice: build/netlist/matlo_ota.spice build/netlist/matlo_bbgen.spice spice/matlo_ea.spice

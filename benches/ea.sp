@@ -1,6 +1,8 @@
-matlo_ea: forward bias of the pair's well in the regulating loop
+matlo_ea: forward bias of the pair's and the tail's wells in the regulating loop
 
-vin vin 0 {vdd}
+* vin ramps up under a transient from rest, because the closed loop's operating point does not
+* converge on the extracted core at tt
+vin vin 0 pwl(0 0 5u {vdd})
 .include $ROOT/benches/include/analog.inc
 .include $ROOT/build/netlist/matlo_bias.spice
 .include $ROOT/build/netlist/matlo_pass.spice
@@ -12,13 +14,18 @@ xpass vin 0 gate vout fb pgfb run ben benb sel_off sel_off sel_off sel_off sel_o
 + matlo_pass
 rcsc vin csc 200k
 .include $ROOT/benches/include/load.inc
-.nodeset v(vout)=1.2 v(fb)=0.5 v(gate)={vdd-0.85}
 
 .control
-op
-let pair_fbb = v(xea.csp) - v(xea.nwp)
-let tail_fbb = v(vin) - v(xea.nwt)
+tran 0.1u 60u uic
+meas tran csp_end find v(xea.csp) at=59u
+meas tran nwp_end find v(xea.nwp) at=59u
+meas tran vin_end find v(vin) at=59u
+meas tran nwt_end find v(xea.nwt) at=59u
+meas tran vout_end find v(vout) at=59u
+let pair_fbb = csp_end - nwp_end
+let tail_fbb = vin_end - nwt_end
 echo "fbb_nwp_v = $&pair_fbb"
 echo "fbb_nwt_v = $&tail_fbb"
+echo "vout_v = $&vout_end"
 .endc
 .end
