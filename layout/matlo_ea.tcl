@@ -708,7 +708,16 @@ if {[catch {
         if {$high - $low < 2.0} { set low [expr {$high - 2.0}] }
         rect metal4 [expr {$tx - 0.18}] [expr {$low - 0.15}] [expr {$tx + 0.18}] [expr {$high + 0.15}]
     }
+    # a port that no device uses still gets a pin of its own
+    set used {}
+    foreach device [concat [dict values $devices] $caps] { lappend used {*}[string toupper [dict get $device nodes]] }
     foreach net [concat [lmap port $ports {string toupper $port}] {CSP NWP NWT}] {
+        if {![dict exists $reach $net] && $net ni $used} {
+            set tx [expr {$left - 3.0 - [dict size $trunk_x] * $track_pitch}]
+            dict set trunk_x $net $tx
+            rect metal4 [expr {$tx - 0.18}] [expr {$rows_top - 2.0}] [expr {$tx + 0.18}] $rows_top
+            dict set reach $net [list [expr {$rows_top - 2.0}] $rows_top]
+        }
         if {![dict exists $reach $net]} { fail "$net reaches no device in the floorplan" }
         set tx [dict get $trunk_x $net]
         set ty [lindex [dict get $reach $net] 1]

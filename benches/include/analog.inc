@@ -1,6 +1,5 @@
 * bias, error amplifier and pass stage, static drive
 
-.include $ROOT/spice/matlo_ea.spice
 vdvdd dvdd 0 {dvdd}
 vref_src vref_src 0 0.5
 rref vref_src vref 1k noisy=0
