@@ -474,10 +474,11 @@ if {[catch {
         }
         lassign [lines_of $style $names] tie lines
         set kind [string map {sg13_hv_ {}} [lindex $lines 0 0 0]]
+        set last [expr {[llength $lines] - 1}]
         foreach specs $lines {
             set row_base [expr {$row_base - 300.0}]
             set items [line $specs 0]
-            if {$extra ne "" && $specs eq [lindex $lines end]} {
+            if {$extra ne "" && [incr last -1] < 0} {
                 set x [expr {[lindex [dict get [lindex $items end] bounds] 2] + 2.0}]
                 foreach name $extra {
                     set device [dict get $devices $name]
