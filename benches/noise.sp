@@ -9,7 +9,9 @@ xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
-tran 0.2u 50u 0 50n
+* steps stay at 20 ns or less, because the extracted core stalls at a pnpMPA just after the
+* bias is enabled when they reach 50 ns
+tran 0.2u 50u 0 20n
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp

@@ -15,7 +15,9 @@ iinj 0 fbi dc 0 ac {iinj}
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
-tran 0.2u 50u 0 30n
+* steps stay at 20 ns or less, because the extracted core stalls at a pnpMPA just after the
+* bias is enabled when they reach 50 ns
+tran 0.2u 50u 0 20n
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp
