@@ -1,13 +1,14 @@
 """Two of the kit's layout rules, measured on a built GDS: LU.b and the space beside wide metal.
 
-Run as python3 -m matlo.rules LAYOUT.gds [TOP]. Prints the violation counts as figures and exits non-zero
-when the layout or the kit's layer map cannot be read.
+Run as python3 -m matlo.rules LAYOUT.gds [TOP] [--netlist EXTRACTED]. Prints the violation counts as figures
+and exits non-zero when the layout, the kit's layer map or the netlist cannot be read.
 """
 
 import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -128,15 +129,28 @@ def wide_space(layout, cell, layers):
     return checked, len(violations)
 
 
+def extracted_from(path, cell):
+    """The netlist that is simulated must hold the cell checked here."""
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise LayoutError(f"cannot read the netlist {path}: {error}") from None
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
+        raise LayoutError(f"the netlist {path} defines no {cell}, so it is not the layout checked here")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m matlo.rules", description=__doc__.split("\n")[0])
     parser.add_argument("layout")
     parser.add_argument("top", nargs="?")
     parser.add_argument("--layers", help="the kit's layer properties file (default: from PDK_ROOT)")
+    parser.add_argument("--netlist", help="the extracted netlist that is simulated, which must define the top cell")
     args = parser.parse_args(argv)
     try:
         layers = layer_map(args.layers)
         layout, cell = read(args.layout, args.top)
+        if args.netlist:
+            extracted_from(args.netlist, cell.name)
         areas, far = lu_b(layout, cell, layers)
         lines, close = wide_space(layout, cell, layers)
     except LayoutError as error:

@@ -137,3 +137,18 @@ def test_empty_cell_fails(tmp_path, layers, capsys):
 def test_missing_layer_map_fails(tmp_path, layers, capsys):
     path = draw(tmp_path, layers, n_plus(0, 0, 1, 1))
     assert rules.main([str(path), "--layers", str(tmp_path / "nokit.lyp")]) == 1
+
+
+def test_netlist_of_the_cell_passes(tmp_path, layers, capsys):
+    path = draw(tmp_path, layers, n_plus(0, 0, 1, 1))
+    netlist = tmp_path / "case.spice"
+    netlist.write_text("* case, extracted by Magic\n.subckt case A B\n.ends case\n")
+    assert rules.main([str(path), "--netlist", str(netlist)]) == 0
+
+
+def test_netlist_of_another_cell_fails(tmp_path, layers, capsys):
+    path = draw(tmp_path, layers, n_plus(0, 0, 1, 1))
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A B\n.ends other\n")
+    assert rules.main([str(path), "--netlist", str(netlist)]) == 1
+    assert rules.main([str(path), "--netlist", str(tmp_path / "absent.spice")]) == 1
