@@ -101,7 +101,7 @@ def steps(values, scale=1.0):
 
 def deck(root, header, netlist, points):
     points = snake(points)
-    sources = [header, netlist, root / "spice/matlo_ea.spice", root / "spice/matlo_core.spice"]
+    sources = [header, netlist, root / "spice/matlo_core.spice"]
     lines = ["* matlo output accuracy, settled points of one transient"]
     lines += [f'.include "{path}"' for path in sources]
     lines += [
@@ -226,7 +226,7 @@ def main():
     corner_header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     spiceinit = PDK_ROOT / PDK / "libs.tech/ngspice/.spiceinit"
-    for path in (root / "spice/matlo_ea.spice", root / "spice/matlo_core.spice", corner_header, netlist, spiceinit):
+    for path in (root / "spice/matlo_core.spice", corner_header, netlist, spiceinit):
         if not path.is_file():
             raise BenchError(f"missing {path}")
     shutil.copy(spiceinit, folder / ".spiceinit")
