@@ -74,12 +74,12 @@ C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RC2 model=rppd spiceprefix=X body=VSS w=0
 C {lab_pin.sym} 0 570 0 0 {name=l12_P lab=NWC}
 C {lab_pin.sym} 0 630 0 0 {name=l12_M lab=KC}
 T {matches the upper half} 60 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=8u l=6u ng=1 m=1}
 C {lab_pin.sym} 440 570 0 0 {name=l13_D lab=KC}
 C {lab_pin.sym} 400 600 0 1 {name=l13_G lab=VBN}
 C {lab_pin.sym} 440 630 0 0 {name=l13_S lab=VSS}
 C {lab_pin.sym} 440 600 0 0 {name=l13_B lab=VSS}
-T {one nmos unit, 0.5 uA leg} 480 540 0 0 0.18 0.18 {}
+T {near one nmos unit's current, long because the leg multiplies its mismatch by the pnp's beta plus one} 480 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 840 600 0 0 {name=CC model=cparasitic spiceprefix=X C=30f}
 C {lab_pin.sym} 840 570 0 0 {name=l14_c0 lab=NWC}
 C {lab_pin.sym} 840 630 0 0 {name=l14_c1 lab=VSS}

@@ -39,25 +39,25 @@ C {lab_pin.sym} 1240 0 0 1 {name=l3_G lab=VBP}
 C {lab_pin.sym} 1280 -30 0 0 {name=l3_S lab=VIN}
 C {lab_pin.sym} 1280 0 0 0 {name=l3_B lab=VIN}
 T {one vbp unit} 1320 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=48u l=4u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=64u l=6u m=1 ng=1}
 C {lab_pin.sym} 20 230 0 0 {name=l4_D lab=DP}
 C {lab_pin.sym} -20 200 0 1 {name=l4_G lab=INP}
 C {lab_pin.sym} 20 170 0 0 {name=l4_S lab=CSC}
 C {lab_pin.sym} 20 200 0 0 {name=l4_B lab=NWC}
-T {large and in weak inversion, 3-sigma offset under 2.5 mV} 60 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=M6 model=sg13_hv_pmos spiceprefix=X w=48u l=4u m=1 ng=1}
+T {area for a 3-sigma offset near 1.5 mV, long against dibl from the unequal drains} 60 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=M6 model=sg13_hv_pmos spiceprefix=X w=64u l=6u m=1 ng=1}
 C {lab_pin.sym} 440 230 0 0 {name=l5_D lab=O1}
 C {lab_pin.sym} 400 200 0 1 {name=l5_G lab=INN}
 C {lab_pin.sym} 440 170 0 0 {name=l5_S lab=CSC}
 C {lab_pin.sym} 440 200 0 0 {name=l5_B lab=NWC}
-T {large and in weak inversion, 3-sigma offset under 2.5 mV} 480 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=6.5u l=22u m=1 ng=1}
+T {area for a 3-sigma offset near 1.5 mV, long against dibl from the unequal drains} 480 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=9.2u l=31u m=1 ng=1}
 C {lab_pin.sym} 860 170 0 0 {name=l6_D lab=DP}
 C {lab_pin.sym} 820 200 0 1 {name=l6_G lab=DP}
 C {lab_pin.sym} 860 230 0 0 {name=l6_S lab=VSS}
 C {lab_pin.sym} 860 200 0 0 {name=l6_B lab=VSS}
 T {large, low gm for its mismatch while vds stays small} 900 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 200 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=6.5u l=22u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 200 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=9.2u l=31u m=1 ng=1}
 C {lab_pin.sym} 1280 170 0 0 {name=l7_D lab=O1}
 C {lab_pin.sym} 1240 200 0 1 {name=l7_G lab=DP}
 C {lab_pin.sym} 1280 230 0 0 {name=l7_S lab=VSS}
@@ -89,7 +89,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C2 model=cparasitic spiceprefix=X C=
 C {lab_pin.sym} 0 570 0 0 {name=l12_c0 lab=O1}
 C {lab_pin.sym} 0 630 0 0 {name=l12_c1 lab=VSS}
 T {wire load} 60 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=6.5u l=22u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=9.2u l=31u m=1 ng=1}
 C {lab_pin.sym} 440 570 0 0 {name=l13_D lab=UNB}
 C {lab_pin.sym} 400 600 0 1 {name=l13_G lab=DP}
 C {lab_pin.sym} 440 630 0 0 {name=l13_S lab=VSS}
