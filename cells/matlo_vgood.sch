@@ -12,6 +12,7 @@ C {iopin.sym} -400 80 0 0 {name=p3 lab=DVDD}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=ENV}
 C {opin.sym} -400 160 0 0 {name=p5 lab=BAD}
 C {opin.sym} -400 200 0 0 {name=p6 lab=VIN_OK}
+C {opin.sym} -400 240 0 0 {name=p7 lab=DVDD_LOW}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l0_D lab=ENB}
 C {lab_pin.sym} -20 0 0 1 {name=l0_G lab=ENV}
@@ -147,59 +148,59 @@ C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CE model=cap_cmim spiceprefix=X w=10
 C {lab_pin.sym} 0 1370 0 0 {name=l28_c0 lab=E}
 C {lab_pin.sym} 0 1430 0 0 {name=l28_c1 lab=VSS}
 T {filter on the emitter node} 60 1340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=1u l=2u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=4u l=8u m=1 ng=1}
 C {lab_pin.sym} 440 1430 0 0 {name=l29_D lab=VBP}
 C {lab_pin.sym} 400 1400 0 1 {name=l29_G lab=VBP}
 C {lab_pin.sym} 440 1370 0 0 {name=l29_S lab=VIN}
 C {lab_pin.sym} 440 1400 0 0 {name=l29_B lab=VIN}
-T {diode, small for a fast start} 480 1340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=M6 model=sg13_hv_pmos spiceprefix=X w=1u l=2u m=1 ng=1}
+T {diode, 32 um2 so that the mirror ratio holds over mismatch} 480 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=M6 model=sg13_hv_pmos spiceprefix=X w=4u l=8u m=1 ng=1}
 C {lab_pin.sym} 860 1430 0 0 {name=l30_D lab=VBN}
 C {lab_pin.sym} 820 1400 0 1 {name=l30_G lab=VBP}
 C {lab_pin.sym} 860 1370 0 0 {name=l30_S lab=VIN}
 C {lab_pin.sym} 860 1400 0 0 {name=l30_B lab=VIN}
 T {matches the diode} 900 1340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=2u l=1u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=8u l=4u m=1 ng=1}
 C {lab_pin.sym} 1280 1370 0 0 {name=l31_D lab=VBN}
 C {lab_pin.sym} 1240 1400 0 1 {name=l31_G lab=VBN}
 C {lab_pin.sym} 1280 1430 0 0 {name=l31_S lab=VSS}
 C {lab_pin.sym} 1280 1400 0 0 {name=l31_B lab=VSS}
-T {unit, weak inversion} 1320 1340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=2u l=1u m=1 ng=1}
+T {unit, weak inversion, 32 um2 against a 56 mV loop drop} 1320 1340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=8u l=4u m=1 ng=1}
 C {lab_pin.sym} 20 1570 0 0 {name=l32_D lab=VBP}
 C {lab_pin.sym} -20 1600 0 1 {name=l32_G lab=VBN}
 C {lab_pin.sym} 20 1630 0 0 {name=l32_S lab=RB}
 C {lab_pin.sym} 20 1600 0 0 {name=l32_B lab=VSS}
 T {one of four units} 60 1540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1600 0 0 {name=M9 model=sg13_hv_nmos spiceprefix=X w=2u l=1u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1600 0 0 {name=M9 model=sg13_hv_nmos spiceprefix=X w=8u l=4u m=1 ng=1}
 C {lab_pin.sym} 440 1570 0 0 {name=l33_D lab=VBP}
 C {lab_pin.sym} 400 1600 0 1 {name=l33_G lab=VBN}
 C {lab_pin.sym} 440 1630 0 0 {name=l33_S lab=RB}
 C {lab_pin.sym} 440 1600 0 0 {name=l33_B lab=VSS}
 T {one of four units} 480 1540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=M10 model=sg13_hv_nmos spiceprefix=X w=2u l=1u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=M10 model=sg13_hv_nmos spiceprefix=X w=8u l=4u m=1 ng=1}
 C {lab_pin.sym} 860 1570 0 0 {name=l34_D lab=VBP}
 C {lab_pin.sym} 820 1600 0 1 {name=l34_G lab=VBN}
 C {lab_pin.sym} 860 1630 0 0 {name=l34_S lab=RB}
 C {lab_pin.sym} 860 1600 0 0 {name=l34_B lab=VSS}
 T {one of four units} 900 1540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=2u l=1u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=8u l=4u m=1 ng=1}
 C {lab_pin.sym} 1280 1570 0 0 {name=l35_D lab=VBP}
 C {lab_pin.sym} 1240 1600 0 1 {name=l35_G lab=VBN}
 C {lab_pin.sym} 1280 1630 0 0 {name=l35_S lab=RB}
 C {lab_pin.sym} 1280 1600 0 0 {name=l35_B lab=VSS}
 T {one of four units} 1320 1540 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R6 model=rppd spiceprefix=X body=VSS w=0.5u l=44u b=9 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R6 model=rppd spiceprefix=X body=VSS w=0.5u l=58.5u b=9 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l36_P lab=RB}
 C {lab_pin.sym} 0 1830 0 0 {name=l36_M lab=VSS}
-T {225 kOhm, about 200 nA for a quick start} 60 1740 0 0 0.18 0.18 {}
+T {300 kOhm, about 150 nA, still a quick start} 60 1740 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1800 0 0 {name=M12 model=sg13_hv_pmos spiceprefix=X w=0.3u l=1u m=1 ng=1}
 C {lab_pin.sym} 440 1830 0 0 {name=l37_D lab=VBN}
 C {lab_pin.sym} 400 1800 0 1 {name=l37_G lab=KICK}
 C {lab_pin.sym} 440 1770 0 0 {name=l37_S lab=VIN}
 C {lab_pin.sym} 440 1800 0 0 {name=l37_B lab=VIN}
 T {start-up, pushes vbn until kick is released} 480 1740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1800 0 0 {name=M44 model=sg13_hv_pmos spiceprefix=X w=1u l=2u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1800 0 0 {name=M44 model=sg13_hv_pmos spiceprefix=X w=4u l=8u m=1 ng=1}
 C {lab_pin.sym} 860 1830 0 0 {name=l38_D lab=KICK}
 C {lab_pin.sym} 820 1800 0 1 {name=l38_G lab=VBP}
 C {lab_pin.sym} 860 1770 0 0 {name=l38_S lab=VIN}
@@ -241,13 +242,13 @@ C {sg13g2_pr/cap_cpara.sym} 420 2200 0 0 {name=C12 model=cparasitic spiceprefix=
 C {lab_pin.sym} 420 2170 0 0 {name=l45_c0 lab=KICK}
 C {lab_pin.sym} 420 2230 0 0 {name=l45_c1 lab=VSS}
 T {wire load} 480 2140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2200 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=2u l=1u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2200 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=8u l=4u m=1 ng=1}
 C {lab_pin.sym} 860 2170 0 0 {name=l46_D lab=CS}
 C {lab_pin.sym} 820 2200 0 1 {name=l46_G lab=VBN}
 C {lab_pin.sym} 860 2230 0 0 {name=l46_S lab=VSS}
 C {lab_pin.sym} 860 2200 0 0 {name=l46_B lab=VSS}
 T {tail, one of two units} 900 2140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2200 0 0 {name=M47 model=sg13_hv_nmos spiceprefix=X w=2u l=1u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2200 0 0 {name=M47 model=sg13_hv_nmos spiceprefix=X w=8u l=4u m=1 ng=1}
 C {lab_pin.sym} 1280 2170 0 0 {name=l47_D lab=CS}
 C {lab_pin.sym} 1240 2200 0 1 {name=l47_G lab=VBN}
 C {lab_pin.sym} 1280 2230 0 0 {name=l47_S lab=VSS}
@@ -349,87 +350,103 @@ C {sg13g2_pr/cap_cpara.sym} 420 3200 0 0 {name=C16 model=cparasitic spiceprefix=
 C {lab_pin.sym} 420 3170 0 0 {name=l65_c0 lab=DOK}
 C {lab_pin.sym} 420 3230 0 0 {name=l65_c1 lab=VSS}
 T {wire load} 480 3140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3200 0 0 {name=M32 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3170 0 0 {name=l66_D lab=BADB}
-C {lab_pin.sym} 820 3200 0 1 {name=l66_G lab=G2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3200 0 0 {name=M30 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 3170 0 0 {name=l66_D lab=DVDD_LOW}
+C {lab_pin.sym} 820 3200 0 1 {name=l66_G lab=DOK}
 C {lab_pin.sym} 860 3230 0 0 {name=l66_S lab=VSS}
 C {lab_pin.sym} 860 3200 0 0 {name=l66_B lab=VSS}
-T {nor3} 900 3140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3200 0 0 {name=M33 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 1280 3170 0 0 {name=l67_D lab=BADB}
-C {lab_pin.sym} 1240 3200 0 1 {name=l67_G lab=ENB}
-C {lab_pin.sym} 1280 3230 0 0 {name=l67_S lab=VSS}
-C {lab_pin.sym} 1280 3200 0 0 {name=l67_B lab=VSS}
-T {nor3} 1320 3140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3400 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 20 3370 0 0 {name=l68_D lab=BADB}
-C {lab_pin.sym} -20 3400 0 1 {name=l68_G lab=X}
-C {lab_pin.sym} 20 3430 0 0 {name=l68_S lab=VSS}
-C {lab_pin.sym} 20 3400 0 0 {name=l68_B lab=VSS}
-T {nor3} 60 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3400 0 0 {name=M35 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 440 3430 0 0 {name=l69_D lab=N1}
+T {drives the en shifter's force} 900 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3200 0 0 {name=M31 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 1280 3230 0 0 {name=l67_D lab=DVDD_LOW}
+C {lab_pin.sym} 1240 3200 0 1 {name=l67_G lab=DOK}
+C {lab_pin.sym} 1280 3170 0 0 {name=l67_S lab=VIN}
+C {lab_pin.sym} 1280 3200 0 0 {name=l67_B lab=VIN}
+T {drives the en shifter's force} 1320 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3400 0 0 {name=C20 model=cparasitic spiceprefix=X C=3f}
+C {lab_pin.sym} 0 3370 0 0 {name=l68_c0 lab=DVDD_LOW}
+C {lab_pin.sym} 0 3430 0 0 {name=l68_c1 lab=VSS}
+T {wire to the en shifter} 60 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3400 0 0 {name=M32 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 3370 0 0 {name=l69_D lab=BADB}
 C {lab_pin.sym} 400 3400 0 1 {name=l69_G lab=G2}
-C {lab_pin.sym} 440 3370 0 0 {name=l69_S lab=VIN}
-C {lab_pin.sym} 440 3400 0 0 {name=l69_B lab=VIN}
-T {nor3, three in series} 480 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3400 0 0 {name=M36 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3430 0 0 {name=l70_D lab=N2}
+C {lab_pin.sym} 440 3430 0 0 {name=l69_S lab=VSS}
+C {lab_pin.sym} 440 3400 0 0 {name=l69_B lab=VSS}
+T {nor3} 480 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3400 0 0 {name=M33 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 3370 0 0 {name=l70_D lab=BADB}
 C {lab_pin.sym} 820 3400 0 1 {name=l70_G lab=ENB}
-C {lab_pin.sym} 860 3370 0 0 {name=l70_S lab=N1}
-C {lab_pin.sym} 860 3400 0 0 {name=l70_B lab=VIN}
-T {nor3, three in series} 900 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3400 0 0 {name=M37 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 1280 3430 0 0 {name=l71_D lab=BADB}
+C {lab_pin.sym} 860 3430 0 0 {name=l70_S lab=VSS}
+C {lab_pin.sym} 860 3400 0 0 {name=l70_B lab=VSS}
+T {nor3} 900 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3400 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 1280 3370 0 0 {name=l71_D lab=BADB}
 C {lab_pin.sym} 1240 3400 0 1 {name=l71_G lab=X}
-C {lab_pin.sym} 1280 3370 0 0 {name=l71_S lab=N2}
-C {lab_pin.sym} 1280 3400 0 0 {name=l71_B lab=VIN}
-T {nor3, three in series} 1320 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=C18 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 0 3570 0 0 {name=l72_c0 lab=N1}
-C {lab_pin.sym} 0 3630 0 0 {name=l72_c1 lab=VSS}
-T {wire load} 60 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 420 3600 0 0 {name=C19 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 420 3570 0 0 {name=l73_c0 lab=N2}
-C {lab_pin.sym} 420 3630 0 0 {name=l73_c1 lab=VSS}
-T {wire load} 480 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3600 0 0 {name=M38 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3570 0 0 {name=l74_D lab=BAD}
-C {lab_pin.sym} 820 3600 0 1 {name=l74_G lab=BADB}
-C {lab_pin.sym} 860 3630 0 0 {name=l74_S lab=VSS}
-C {lab_pin.sym} 860 3600 0 0 {name=l74_B lab=VSS}
-T {drives about 200 fF} 900 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3600 0 0 {name=M39 model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 1280 3630 0 0 {name=l75_D lab=BAD}
-C {lab_pin.sym} 1240 3600 0 1 {name=l75_G lab=BADB}
-C {lab_pin.sym} 1280 3570 0 0 {name=l75_S lab=VIN}
-C {lab_pin.sym} 1280 3600 0 0 {name=l75_B lab=VIN}
-T {drives about 200 fF} 1320 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3800 0 0 {name=C17 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 0 3770 0 0 {name=l76_c0 lab=BADB}
+C {lab_pin.sym} 1280 3430 0 0 {name=l71_S lab=VSS}
+C {lab_pin.sym} 1280 3400 0 0 {name=l71_B lab=VSS}
+T {nor3} 1320 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=M35 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 20 3630 0 0 {name=l72_D lab=N1}
+C {lab_pin.sym} -20 3600 0 1 {name=l72_G lab=G2}
+C {lab_pin.sym} 20 3570 0 0 {name=l72_S lab=VIN}
+C {lab_pin.sym} 20 3600 0 0 {name=l72_B lab=VIN}
+T {nor3, three in series} 60 3540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3600 0 0 {name=M36 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 3630 0 0 {name=l73_D lab=N2}
+C {lab_pin.sym} 400 3600 0 1 {name=l73_G lab=ENB}
+C {lab_pin.sym} 440 3570 0 0 {name=l73_S lab=N1}
+C {lab_pin.sym} 440 3600 0 0 {name=l73_B lab=VIN}
+T {nor3, three in series} 480 3540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3600 0 0 {name=M37 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 3630 0 0 {name=l74_D lab=BADB}
+C {lab_pin.sym} 820 3600 0 1 {name=l74_G lab=X}
+C {lab_pin.sym} 860 3570 0 0 {name=l74_S lab=N2}
+C {lab_pin.sym} 860 3600 0 0 {name=l74_B lab=VIN}
+T {nor3, three in series} 900 3540 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 3600 0 0 {name=C18 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 1260 3570 0 0 {name=l75_c0 lab=N1}
+C {lab_pin.sym} 1260 3630 0 0 {name=l75_c1 lab=VSS}
+T {wire load} 1320 3540 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3800 0 0 {name=C19 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 0 3770 0 0 {name=l76_c0 lab=N2}
 C {lab_pin.sym} 0 3830 0 0 {name=l76_c1 lab=VSS}
 T {wire load} 60 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3800 0 0 {name=M40 model=sg13_hv_nmos spiceprefix=X w=0.5u l=2u m=1 ng=1}
-C {lab_pin.sym} 440 3770 0 0 {name=l77_D lab=OKB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3800 0 0 {name=M38 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 3770 0 0 {name=l77_D lab=BAD}
 C {lab_pin.sym} 400 3800 0 1 {name=l77_G lab=BADB}
 C {lab_pin.sym} 440 3830 0 0 {name=l77_S lab=VSS}
 C {lab_pin.sym} 440 3800 0 0 {name=l77_B lab=VSS}
-T {weak, so a partial badb at low vin reads low} 480 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3800 0 0 {name=M41 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3830 0 0 {name=l78_D lab=OKB}
+T {drives about 200 fF} 480 3740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3800 0 0 {name=M39 model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 3830 0 0 {name=l78_D lab=BAD}
 C {lab_pin.sym} 820 3800 0 1 {name=l78_G lab=BADB}
-C {lab_pin.sym} 860 3770 0 0 {name=l78_S lab=DVDD}
-C {lab_pin.sym} 860 3800 0 0 {name=l78_B lab=DVDD}
-T {strong, so a partial badb at low vin reads low} 900 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3800 0 0 {name=M42 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 1280 3770 0 0 {name=l79_D lab=VIN_OK}
-C {lab_pin.sym} 1240 3800 0 1 {name=l79_G lab=OKB}
-C {lab_pin.sym} 1280 3830 0 0 {name=l79_S lab=VSS}
-C {lab_pin.sym} 1280 3800 0 0 {name=l79_B lab=VSS}
-T {drives one stdcell input} 1320 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=M43 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 20 4030 0 0 {name=l80_D lab=VIN_OK}
-C {lab_pin.sym} -20 4000 0 1 {name=l80_G lab=OKB}
-C {lab_pin.sym} 20 3970 0 0 {name=l80_S lab=DVDD}
-C {lab_pin.sym} 20 4000 0 0 {name=l80_B lab=DVDD}
-T {drives one stdcell input} 60 3940 0 0 0.18 0.18 {}
+C {lab_pin.sym} 860 3770 0 0 {name=l78_S lab=VIN}
+C {lab_pin.sym} 860 3800 0 0 {name=l78_B lab=VIN}
+T {drives about 200 fF} 900 3740 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 3800 0 0 {name=C17 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 1260 3770 0 0 {name=l79_c0 lab=BADB}
+C {lab_pin.sym} 1260 3830 0 0 {name=l79_c1 lab=VSS}
+T {wire load} 1320 3740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4000 0 0 {name=M40 model=sg13_hv_nmos spiceprefix=X w=0.5u l=2u m=1 ng=1}
+C {lab_pin.sym} 20 3970 0 0 {name=l80_D lab=OKB}
+C {lab_pin.sym} -20 4000 0 1 {name=l80_G lab=BADB}
+C {lab_pin.sym} 20 4030 0 0 {name=l80_S lab=VSS}
+C {lab_pin.sym} 20 4000 0 0 {name=l80_B lab=VSS}
+T {weak, so a partial badb at low vin reads low} 60 3940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 4000 0 0 {name=M41 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 4030 0 0 {name=l81_D lab=OKB}
+C {lab_pin.sym} 400 4000 0 1 {name=l81_G lab=BADB}
+C {lab_pin.sym} 440 3970 0 0 {name=l81_S lab=DVDD}
+C {lab_pin.sym} 440 4000 0 0 {name=l81_B lab=DVDD}
+T {strong, so a partial badb at low vin reads low} 480 3940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4000 0 0 {name=M42 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 3970 0 0 {name=l82_D lab=VIN_OK}
+C {lab_pin.sym} 820 4000 0 1 {name=l82_G lab=OKB}
+C {lab_pin.sym} 860 4030 0 0 {name=l82_S lab=VSS}
+C {lab_pin.sym} 860 4000 0 0 {name=l82_B lab=VSS}
+T {drives one stdcell input} 900 3940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4000 0 0 {name=M43 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 1280 4030 0 0 {name=l83_D lab=VIN_OK}
+C {lab_pin.sym} 1240 4000 0 1 {name=l83_G lab=OKB}
+C {lab_pin.sym} 1280 3970 0 0 {name=l83_S lab=DVDD}
+C {lab_pin.sym} 1280 4000 0 0 {name=l83_B lab=DVDD}
+T {drives one stdcell input} 1320 3940 0 0 0.18 0.18 {}

@@ -12,8 +12,8 @@ xloop VIN VSS DVDD VREF IBIAS EN BIAS_EN RUN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 
 + VOUT PG_CMP VIN_OK FBO FBI
 
 * enable and vin-good
-xls_en EN DVDD VIN VSS VSS ENV ENVB matlo_ls
-xgood VIN VSS DVDD ENV BAD VIN_OK matlo_vgood
+xls_en EN DVDD VIN VSS DVDD_LOW ENV ENVB matlo_ls
+xgood VIN VSS DVDD ENV BAD VIN_OK DVDD_LOW matlo_vgood
 
 * control shifters, held safe while vin or dvdd is bad
 xls_bias BIAS_EN DVDD VIN VSS BAD BEN BENB matlo_ls
