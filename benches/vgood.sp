@@ -3,6 +3,10 @@ matlo_vgood: thresholds, enable, dvdd absent, start-up and supply current
 .include sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
+* The detector switches with a few fC on its nodes, far below the project's charge tolerance,
+* so the step control is tightened for it.
+.option chgtol=1e-14
+
 * vin ramps slowly through both thresholds, settles at vdd, then drops out and returns in 10 us
 vvin vin 0 pwl(0 0 50u 0 300u 1.25 7.3m 1.6 7.4m 2.0 7.5m 2.0 7.6m 1.55 14.6m 1.2 14.8m {vdd}
 + 19.7m {vdd} 19.71m 0 19.9m 0 19.91m {vdd})
@@ -15,13 +19,14 @@ ven en_ctl 0 pwl(0 1 15.3m 1 15.30001m 0 16.3m 0 16.30001m 1)
 benv env_src 0 v=v(vin)*v(en_ctl)
 renv env_src env 1k
 
-xdut vin 0 dvdd env bad vin_ok matlo_vgood
+xdut vin 0 dvdd env bad vin_ok dvdd_low matlo_vgood
 
-* loads: ten shifter force inputs and a few gates, one stdcell input
+* loads: ten shifter force inputs and a few gates, the en shifter's force, one stdcell input
 xcbad bad 0 cparasitic C=200f
+xcforce dvdd_low 0 cparasitic C=5f
 xload ok_buf vin_ok dvdd 0 sg13g2_buf_1
 
-.save v(vin) v(dvdd) v(bad) v(vin_ok) i(vvin)
+.save v(vin) v(dvdd) v(bad) v(vin_ok) v(dvdd_low) i(vvin)
 
 .control
 set num_threads=1
@@ -54,6 +59,8 @@ meas tran t_start when bad_level=0 fall=1 from=16.3m to=17.3m
 meas tran t_dvdd_fall when bad_level=0 rise=1 from=17.3m to=18.3m
 meas tran dvdd_detect find v(dvdd) at=$&t_dvdd_fall
 meas tran bad_absent find v(bad) at=18.5m
+meas tran low_absent find v(dvdd_low) at=18.5m
+meas tran low_present find v(dvdd_low) at=15.3m
 meas tran t_dvdd when bad_level=0 fall=1 from=18.5m to=19.5m
 meas tran dvdd_release find v(dvdd) at=$&t_dvdd
 meas tran vin_level find v(vin) at=18.5m
@@ -73,7 +80,7 @@ let ivin_on_ua = -i_on*1e6
 let ivin_off_na = -i_off*1e9
 let startup_us = (t_start - 16.3m)*1e6
 let env_off_ok = bad_off gt 0.9*vin_level
-let dvdd_absent_ok = bad_absent gt 0.9*vin_level
+let dvdd_absent_ok = (bad_absent gt 0.9*vin_level) and (low_absent gt 0.9*vin_level) and (low_present lt 0.1)
 let low_vin_ok = (bad_min_low gt 0) and (bad_min_fast gt 0) and (bad_end lt 0.1)
 let vin_ok_absent_ok = (ok_at_zero lt 0.1) and (ok_max_low lt 0.1) and (ok_max_fast lt 0.1)
 let vin_ok_follow_ok = (ok_on gt 0.9*dvdd_level) and (ok_off lt 0.1)
