@@ -1,0 +1,54 @@
+matlo: clock stopped in GOOD, then a load step that pulls VOUT below the comparator's trip
+
+.include $ROOT/benches/include/core.inc
+.include $ROOT/spice/matlo_seqd.spice
+.include sg13g2_stdcell.spice
+vin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* reference and bias current, each through 1 kOhm
+vref_src vref_src 0 0.5
+rref vref_src vref 1k
+iref 0 ibias_src 5u
+rbias_par ibias_src 0 10meg
+rbias ibias_src ibias 1k
+
+* 1 MHz clock with 5 ns edges that stops low after 70 cycles, 10 us past the specification's wake-up limit
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 70)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd})
+ren en_src en 1k
+rtrim2 dvdd trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
++ matlo_seqd
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok
++ matlo_core
+xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
+
+* nmos mirror load, 0.1 mA stepping to 2 mA in 100 ns at 75 us
+iload_ref 0 load_gate pwl(0 0.1m 75u 0.1m 75.1u 2m)
+xload_ref load_gate load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
+xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
+
+.control
+set num_threads=1
+save v(vout) v(pgood) v(pg_cmp) v(clk) v(dvdd)
+tran 20n 85u
+let half = 0.5*v(dvdd)[0]
+let pgood_mid = v(pgood) - half
+let cmp_mid = v(pg_cmp) - half
+let clk_mid = v(clk) - half
+meas tran t_clk_last when clk_mid=0 fall=70
+meas tran pgood_before find v(pgood) at=75u
+meas tran t_cmp when cmp_mid=0 fall=1 from=75u
+meas tran t_drop when pgood_mid=0 fall=1 from=75u
+meas tran clk_after max v(clk) from=71u to=85u
+let delay = (t_drop - t_cmp)*1e9
+let droop_ok = (t_clk_last lt 75u) and (clk_after lt 0.1*half) and (pgood_before gt 1.8*half) and (t_drop gt t_cmp)
+echo "droop_ok = $&droop_ok"
+echo "pgood_delay_ns = $&delay"
+.endc
+.end

@@ -1,0 +1,109 @@
+matlo: DVDD ramped up with EN low, removed while regulating, then returned for a second wake
+
+.include $ROOT/benches/include/core.inc
+.include $ROOT/spice/matlo_seqd.spice
+.include sg13g2_stdcell.spice
+vin vin 0 {vdd}
+
+* dvdd: up from 5 us to 15 us, down from 100 us to 110 us, up again from 170 us to 180 us
+vdvdd dvdd 0 pwl(0 0 5u 0 15u {dvdd} 100u {dvdd} 110u 0 170u 0 180u {dvdd})
+
+* reference and bias current, each through 1 kOhm
+vref_src vref_src 0 0.5
+rref vref_src vref 1k
+iref 0 ibias_src 5u
+rbias_par ibias_src 0 10meg
+rbias ibias_src ibias 1k
+
+* clock, en and trim come from drivers on dvdd, so they collapse with it
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+xclk clk_drv clk_src dvdd 0 sg13g2_buf_1
+rclk clk_drv clk 1k
+ven en_src 0 pwl(0 0 20u 0 20.005u {dvdd} 112u {dvdd} 112.005u 0 190u 0 190.005u {dvdd})
+xen en_drv en_src dvdd 0 sg13g2_buf_1
+ren en_drv en 1k
+rtrim2 dvdd trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* The sequencer's bridges switch at half of the nominal dvdd, not of the ramping supply, and its
+* state does not follow dvdd. EN is held low while dvdd is below its range, so the asynchronous
+* reset keeps the logic in the state that a sequencer powered up with EN low would be in.
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
++ matlo_seqd
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok
++ matlo_core
+xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
+.include $ROOT/benches/include/load.inc
+
+* The detector and the comparator switch with a few fC on their nodes, far below the project's
+* charge tolerance, so the step control is tightened for them.
+.option chgtol=1e-14
+
+.control
+set num_threads=1
+save v(vin) v(vout) v(pgood) v(dvdd) v(en) i(vin) v(xcore.xloop.env) v(xcore.xloop.ben)
++ v(xcore.xloop.runv) v(xcore.xloop.bad)
+tran 20n 270u
+let nominal = v(dvdd)[length(v(dvdd)) - 1]
+let half = 0.5*nominal
+let pgood_mid = v(pgood) - half
+let en_mid = v(en) - half
+
+* first wake, after dvdd came up with EN low
+meas tran t_en when en_mid=0 rise=1
+meas tran t_pgood when pgood_mid=0 rise=1 from=20u to=100u
+meas tran v_final avg v(vout) from=95u to=100u
+meas tran v_peak max v(vout) from=20u to=100u
+meas tran v_at_pgood find v(vout) at=t_pgood
+let wake = (t_pgood - t_en)*1e6
+let overshoot = (v_peak - v_final)/v_final*100
+let pgood_error = (v_at_pgood - v_final)/v_final*100
+echo "wake_us = $&wake"
+echo "overshoot_pct = $&overshoot"
+echo "pgood_err_pct = $&pgood_error"
+
+* dvdd removed: pgood below half of the present dvdd soon after dvdd passes half its level, and
+* until EN is raised again
+meas tran t_dvdd_half when v(dvdd)=$&half fall=1
+let pgood_from = t_dvdd_half + 2u
+let pgood_excess = v(pgood) - 0.5*v(dvdd) - 10m
+meas tran pgood_off_max max pgood_excess from=$&pgood_from to=190u
+let pgood_off_ok = pgood_off_max lt 0
+echo "pgood_off_ok = $&pgood_off_ok"
+
+* safe state with dvdd absent, 50 us after it fell
+meas tran env_off find v(xcore.xloop.env) at=160u
+meas tran ben_off find v(xcore.xloop.ben) at=160u
+meas tran run_off find v(xcore.xloop.runv) at=160u
+meas tran bad_off find v(xcore.xloop.bad) at=160u
+meas tran vin_level find v(vin) at=160u
+let low = 0.1*vin_level
+let safe_ok = (env_off lt low) and (ben_off lt low) and (run_off lt low) and (bad_off gt vin_level - low)
+echo "safe_ok = $&safe_ok"
+meas tran v_off find v(vout) at=160u
+let vout_off_mv = v_off*1e3
+echo "vout_off_mv = $&vout_off_mv"
+
+* vin current with dvdd absent, before its first ramp and after the run
+meas tran supply_start avg i(vin) from=1u to=5u
+meas tran supply_after avg i(vin) from=160u to=170u
+let absent_start = -supply_start*1e6
+let absent_after = -supply_after*1e6
+echo "dvdd_absent_ua = $&absent_start"
+echo "dvdd_absent_ua = $&absent_after"
+
+* second wake, after dvdd and the clock came back with EN low
+meas tran t_en_again when en_mid=0 rise=2
+meas tran t_pgood_again when pgood_mid=0 rise=1 from=190u to=270u
+meas tran v_final_again avg v(vout) from=265u to=270u
+meas tran v_peak_again max v(vout) from=190u to=270u
+meas tran v_at_pgood_again find v(vout) at=t_pgood_again
+let wake = (t_pgood_again - t_en_again)*1e6
+let overshoot = (v_peak_again - v_final_again)/v_final_again*100
+let pgood_error = (v_at_pgood_again - v_final_again)/v_final_again*100
+echo "wake_us = $&wake"
+echo "overshoot_pct = $&overshoot"
+echo "pgood_err_pct = $&pgood_error"
+.endc
+.end

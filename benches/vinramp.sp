@@ -1,0 +1,31 @@
+matlo: VIN ramped from 0 V with EN high, the clock running and 1 mA of load
+
+.include $ROOT/benches/include/core.inc
+.param ramp=10u
+.csparam ramp_time={ramp}
+vin vin 0 pwl(0 0 {ramp} {vdd})
+.include $ROOT/benches/include/seq.inc
+ren dvdd en 1k
+.include $ROOT/benches/include/load.inc
+
+.control
+set num_threads=1
+save v(vin) v(vout) v(pgood) v(dvdd)
+let stop_time = ramp_time + 140u
+let final_from = stop_time - 10u
+* Start from every node at 0 V without an operating point. With VIN at 0 V every VIN-domain node
+* is undriven, and the search for one fails at ss_cold with DVDD at 1.08 V.
+tran 20n $&stop_time uic
+let pgood_mid = v(pgood) - 0.5*v(dvdd)
+meas tran t_pgood when pgood_mid=0 rise=1
+meas tran v_final avg v(vout) from=$&final_from to=$&stop_time
+meas tran v_peak max v(vout)
+meas tran v_at_pgood find v(vout) at=t_pgood
+let overshoot = (v_peak - v_final)/v_final*100
+let pgood_error = (v_at_pgood - v_final)/v_final*100
+let after_ramp = (t_pgood - ramp_time)*1e6
+echo "overshoot_pct = $&overshoot"
+echo "pgood_err_pct = $&pgood_error"
+echo "pgood_after_ramp_us = $&after_ramp"
+.endc
+.end
