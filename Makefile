@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := matlo_bias matlo_bbgen matlo_ota matlo_pass matlo_pgcomp matlo_vgood matlo_ls
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl test system crossings clean
+.PHONY: all netlists schematics rtl test system crossings ramps clean
 all: netlists rtl
 
 schematics: $(CELLS:%=cells/%.sch)
@@ -46,3 +46,10 @@ crossings: all
 	  signoff sim signoff/matlo.toml $$bench --corner ff_hot --at temp=-20 --out build/crossings/$$bench.ff_cold_2v0; \
 	  signoff sim signoff/matlo.toml $$bench --corner ss_cold --at vdd=2.0 --out build/crossings/$$bench.ss_cold_2v0; \
 	done 2>&1 | tee build/crossings.log
+
+# vin ramp of 1 ms with EN high at every corner, outside CI
+ramps: all
+	@mkdir -p build/ramps
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/matlo.toml vinramp --corner $$corner --at ramp=1e-3 --out build/ramps/$$corner; \
+	done 2>&1 | tee build/ramps.log
