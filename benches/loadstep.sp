@@ -13,7 +13,7 @@ xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 
 .control
 save v(vout) v(pg_cmp) v(dvdd)
-tran 20n 270u 0 50n
+tran 20n 270u 0 20n
 meas tran v_small avg v(vout) from=59u to=60u
 meas tran v_low min v(vout) from=60.5u to=100u
 meas tran v_mid avg v(vout) from=99u to=100u
