@@ -63,16 +63,16 @@ echo "wake_us = $&wake"
 echo "overshoot_pct = $&overshoot"
 echo "pgood_err_pct = $&pgood_error"
 
-* dvdd removed: pgood low soon after dvdd passes half its level, and until EN is raised again.
-* Low is below a tenth of the nominal dvdd or below half of the present one, because a
-* buffer on a supply of a few hundred mV has no defined output level.
+* dvdd removed: pgood below half of the present dvdd 1 us after dvdd passes half its level, and
+* whenever dvdd is above half its level until EN is raised again. Below that a buffer on dvdd has
+* no defined output level.
 meas tran t_dvdd_half when v(dvdd)=$&half fall=1
-let pgood_from = t_dvdd_half + 2u
-let above_floor = v(pgood) - 0.1*nominal
-let above_half = v(pgood) - 0.5*v(dvdd)
-let pgood_excess = (above_floor + above_half - abs(above_floor - above_half))/2
+let pgood_from = t_dvdd_half + 1u
+meas tran pgood_falling find v(pgood) at=$&pgood_from
+meas tran dvdd_falling find v(dvdd) at=$&pgood_from
+let pgood_excess = (v(pgood) - 0.5*v(dvdd))*(v(dvdd) gt half) - 10m
 meas tran pgood_off_max max pgood_excess from=$&pgood_from to=190u
-let pgood_off_ok = pgood_off_max lt 0
+let pgood_off_ok = (pgood_falling lt 0.5*dvdd_falling) and (pgood_off_max lt 0)
 echo "pgood_off_ok = $&pgood_off_ok"
 
 * safe state with dvdd absent, 50 us after it fell
