@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := matlo_bias matlo_bbgen matlo_ota matlo_pass matlo_pgcomp matlo_vgood matlo_ls
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl layout layout-png test system crossings clean
+.PHONY: all netlists schematics rtl layout layout-png test system crossings ramps clean
 all: netlists rtl layout
 
 schematics: $(CELLS:%=cells/%.sch)
@@ -73,3 +73,10 @@ crossings: all
 	  signoff sim $(CROSSINGS) $$bench --corner ff_wcs --out build/crossings/$$bench.ff_wcs_2v0; \
 	  signoff sim $(CROSSINGS) $$bench --corner ff_wcs --at vdd=1.5 --out build/crossings/$$bench.ff_wcs_1v5; \
 	done 2>&1 | tee build/crossings.log
+
+# vin ramp of 1 ms with EN high at every corner, outside CI
+ramps: all
+	@mkdir -p build/ramps
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/matlo.toml vinramp --corner $$corner --at ramp=1e-3 --out build/ramps/$$corner; \
+	done 2>&1 | tee build/ramps.log
