@@ -36,9 +36,6 @@ xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 .include $ROOT/benches/include/load.inc
 
-* The detector and the comparator switch with a few fC on their nodes, far below the project's
-* charge tolerance, so the step control is tightened for them.
-.option chgtol=1e-14
 
 .control
 set num_threads=1

@@ -3,22 +3,30 @@ matlo: EN low for 2 us, then the wake that follows
 .include $ROOT/benches/include/core.inc
 vin vin 0 {vdd}
 
-* abstol is tightened because the default stalled with a time step too small at a pnpMPA
-* of the generator or the vin-good detector while the bias lines come up
-.option abstol=1e-13
 .include $ROOT/benches/include/seq.inc
 .include $ROOT/benches/include/load.inc
 
-* en_low_us comes from the row. 19 us falls in the soft start, which the vin-good start and
-* the fixed bias cycles place, and 66 us falls after the latest PGOOD that the wake-up row allows.
-.param t_low={en_low_us*1e-6}
-ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd} {t_low} {dvdd} {t_low+5e-9} 0 {t_low+2e-6} 0 {t_low+2.005e-6} {dvdd})
+* the pulse follows a trigger that latches once the operating point is past: in the soft start (on_pgood=0) at once when VOUT first
+* passes 0.3 V, and while regulating (on_pgood=1) 5 us after PGOOD first rises; a fixed time
+* cannot serve both, because the vin-good start moves the wake by 4 us over the corners
+vmode mode 0 {on_pgood}
+vdelay delay 0 {on_pgood > 0.5 ? 5 : 0}
+btrigger trigger_set 0 v = ((v(mode)*(v(pgood) > 0.5*v(dvdd)) + (1 - v(mode))*(v(vout) > 0.3) > 0.5) || (v(trigger) > 0.5 && time > 1e-6)) ? 1 : 0
+rtrigger trigger_set trigger 1k
+ctrigger trigger 0 1p
+btimer 0 timer i = v(trigger) > 0.5 ? 1e-6 : 0
+ctimer timer 0 1p
+rtimer timer 0 1g
+
+* EN rises at 2 us, and is low for 2 us once the timer, at 1 V a microsecond, passes the delay
+ven en_base 0 pwl(0 0 2u 0 2.005u {dvdd})
+ben en_src 0 v = (v(timer) > v(delay) + 0.001 && v(timer) < v(delay) + 2) ? 0 : v(en_base)
 ren en_src en 1k
 
-.tran 20n {t_low+74e-6}
+.tran 20n 150u
 
 .control
-save v(en) v(pgood) v(dvdd) v(vout)
+save v(en) v(pgood) v(dvdd) v(vout) v(trigger)
 run
 let en_mid = v(en) - 0.5*v(dvdd)
 let pgood_mid = v(pgood) - 0.5*v(dvdd)

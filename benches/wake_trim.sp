@@ -4,10 +4,6 @@ matlo: wake-up at an extreme trim code, with an output error that selects it
 vin vin 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* abstol is tightened because the default stalled with a time step too small at a pnpMPA
-* of the generator or the vin-good detector while the bias lines come up
-.option abstol=1e-13
-
 * reference and bias current, each through 1 kOhm
 vref_src vref_src 0 0.5
 rref vref_src vref 1k
