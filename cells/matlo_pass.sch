@@ -45,16 +45,16 @@ C {lab_pin.sym} 1240 0 0 1 {name=l3_G lab=VSS}
 C {lab_pin.sym} 1280 -30 0 0 {name=l3_S lab=CL}
 C {lab_pin.sym} 1280 0 0 0 {name=l3_B lab=VIN}
 T {limits the pull-up below the discharge current} 1320 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RD model=rppd spiceprefix=X body=VSS w=1u l=77.5u m=1 b=0}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RD model=rppd spiceprefix=X body=VSS w=1u l=19.4u m=1 b=0}
 C {lab_pin.sym} 0 170 0 0 {name=l4_P lab=VOUT}
 C {lab_pin.sym} 0 230 0 0 {name=l4_M lab=DN}
-T {20 kOhm, 60 uA from 1.2 V} 60 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
+T {5 kOhm, so the discharge outruns the pass device's turn-off and cc's kick even with vout low} 60 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
 C {lab_pin.sym} 440 170 0 0 {name=l5_D lab=DN}
 C {lab_pin.sym} 400 200 0 1 {name=l5_G lab=BIAS_ENB}
 C {lab_pin.sym} 440 230 0 0 {name=l5_S lab=VSS}
 C {lab_pin.sym} 440 200 0 0 {name=l5_B lab=VSS}
-T {small beside the 20 kOhm} 480 140 0 0 0.18 0.18 {}
+T {small beside the 5 kOhm} 480 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 840 200 0 0 {name=RT model=rppd spiceprefix=X body=VSS w=2u l=112.4u b=3 m=1}
 C {lab_pin.sym} 840 170 0 0 {name=l6_P lab=VOUT}
 C {lab_pin.sym} 840 230 0 0 {name=l6_M lab=TAP0}
