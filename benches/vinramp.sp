@@ -11,7 +11,7 @@ ren dvdd en 1k
 .control
 set num_threads=1
 save v(vin) v(vout) v(pgood) v(dvdd)
-let stop_time = ramp_time + 140u
+let stop_time = ramp_time + 100u
 let final_from = stop_time - 10u
 * Start from every node at 0 V without an operating point. With VIN at 0 V every VIN-domain node
 * is undriven, and the search for one fails at ss_cold with DVDD at 1.08 V.
