@@ -64,19 +64,17 @@ BLOCK_BENCHES := bias bbgen ota pass pgtrip pgcomp vgood ls
 CROSSINGS := signoff/crossings/matlo_crossings.toml
 crossings: all
 	@mkdir -p build/crossings
-	@for bench in $(BLOCK_BENCHES); do \
-	  signoff sim signoff/matlo.toml $$bench --corner ff_hot --at vdd=1.5 --out build/crossings/$$bench.ff_hot_1v5; \
-	  signoff sim signoff/matlo.toml $$bench --corner ff_hot --at temp=-20 --out build/crossings/$$bench.ff_cold_2v0; \
-	  signoff sim signoff/matlo.toml $$bench --corner ss_cold --at vdd=2.0 --out build/crossings/$$bench.ss_cold_2v0; \
-	  signoff sim $(CROSSINGS) $$bench --corner ss_bcs --out build/crossings/$$bench.ss_bcs_1v5; \
-	  signoff sim $(CROSSINGS) $$bench --corner ss_bcs --at vdd=2.0 --out build/crossings/$$bench.ss_bcs_2v0; \
-	  signoff sim $(CROSSINGS) $$bench --corner ff_wcs --out build/crossings/$$bench.ff_wcs_2v0; \
-	  signoff sim $(CROSSINGS) $$bench --corner ff_wcs --at vdd=1.5 --out build/crossings/$$bench.ff_wcs_1v5; \
-	done 2>&1 | tee build/crossings.log
+	@{ signoff sim signoff/matlo.toml $(BLOCK_BENCHES) --corner ff_hot --at vdd=1.5 --out build/crossings/ff_hot_1v5; \
+	  signoff sim signoff/matlo.toml $(BLOCK_BENCHES) --corner ff_hot --at temp=-20 --out build/crossings/ff_cold_2v0; \
+	  signoff sim signoff/matlo.toml $(BLOCK_BENCHES) --corner ss_cold --at vdd=2.0 --out build/crossings/ss_cold_2v0; \
+	  signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_bcs --out build/crossings/ss_bcs_1v5; \
+	  signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_bcs --at vdd=2.0 --out build/crossings/ss_bcs_2v0; \
+	  signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ff_wcs --out build/crossings/ff_wcs_2v0; \
+	  signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ff_wcs --at vdd=1.5 --out build/crossings/ff_wcs_1v5; \
+	} 2>&1 | tee build/crossings.log
 
 # vin ramp of 1 ms with EN high at every corner, outside CI
 ramps: all
 	@mkdir -p build/ramps
-	@for corner in tt ss_cold ss_hot ff_hot; do \
-	  signoff sim signoff/matlo.toml vinramp --corner $$corner --at ramp=1e-3 --out build/ramps/$$corner; \
-	done 2>&1 | tee build/ramps.log
+	signoff sim signoff/matlo.toml vinramp --corner tt,ss_cold,ss_hot,ff_hot --at ramp=1e-3 --out build/ramps 2>&1 \
+	  | tee build/ramps.log

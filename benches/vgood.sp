@@ -3,7 +3,6 @@ matlo_vgood: thresholds, enable, dvdd absent, start-up and supply current
 .include sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
-
 * vin ramps slowly through both thresholds, settles at vdd, then drops out and returns in 10 us
 vvin vin 0 pwl(0 0 50u 0 300u 1.25 7.3m 1.6 7.4m 2.0 7.5m 2.0 7.6m 1.55 14.6m 1.2 14.8m {vdd}
 + 19.7m {vdd} 19.71m 0 19.9m 0 19.91m {vdd})

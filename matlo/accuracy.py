@@ -238,15 +238,22 @@ def main():
     corner = Sample(root, folder, corner_header, netlist)
 
     # codes are ranked by the mean error over the loads, which centres the load regulation on 1.2 V
-    mean_errors = {}
+    mean_errors, typical_volts = {}, {}
     while codes := trim.codes_to_run(mean_errors):
         volts = typical.measure("typical", [(code, load) for code in codes for load in LOADS_UA])
+        typical_volts.update(volts)
         for code, errors in errors_by_code(volts, codes).items():
             mean_errors[code] = sum(errors) / len(errors)
     chosen = trim.best_code(mean_errors)
 
     codes = sorted({trim.NOMINAL_CODE, chosen})
-    volts = corner.measure("corner", [(code, load) for code in codes for load in LOADS_UA])
+    if corner_header.read_text() == header.read_text():
+        # the corner is the typical corner with the same draw, whose points were run already
+        print("corner run: the corner's header is the typical one, so its points are the typical runs'")
+        volts = typical_volts
+        corner.monitor = typical.monitor
+    else:
+        volts = corner.measure("corner", [(code, load) for code in codes for load in LOADS_UA])
     errors = errors_by_code(volts, codes)
     if not math.isclose(typical.monitor, corner.monitor, rel_tol=1e-9, abs_tol=1e-15):
         raise BenchError(

@@ -60,13 +60,19 @@ def best_code(errors):
 
 
 def codes_to_run(errors):
-    """Codes still to simulate, empty once the best code's neighbours are known."""
+    """Codes still to simulate, empty once the best code's neighbours are known.
+
+    The first batch is the nominal code with both neighbours, which settles most samples in
+    one run. Where the best code lies at the edge of what was run, the search goes on around
+    the code that the nominal error predicts, or else around the best code.
+    """
     if not errors:
-        return [NOMINAL_CODE]
-    if set(errors) == {NOMINAL_CODE}:
-        centre = predict_code(errors[NOMINAL_CODE])
-    else:
-        centre = best_code(errors)
+        return [code for code in (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1) if code in CODES]
+    centre = best_code(errors)
+    if NOMINAL_CODE in errors:
+        predicted = predict_code(errors[NOMINAL_CODE])
+        if predicted not in errors:
+            centre = predicted
     return [code for code in (centre - 1, centre, centre + 1) if code in CODES and code not in errors]
 
 

@@ -52,7 +52,7 @@ def test_high_sample_picks_code_2():
     assert sample_error(2.3, 1) == pytest.approx(-0.7690)
     assert sample_error(2.3, 2) == pytest.approx(0.2540)
     assert sample_error(2.3, 3) == pytest.approx(1.2770)
-    assert search(2.3) == (2, [[4], [1, 2, 3]])
+    assert search(2.3) == (2, [[3, 4, 5], [1, 2]])
 
 
 def test_low_sample_picks_code_6():
@@ -60,7 +60,12 @@ def test_low_sample_picks_code_6():
     assert sample_error(-1.6, 5) == pytest.approx(-0.6160)
     assert sample_error(-1.6, 6) == pytest.approx(0.3680)
     assert sample_error(-1.6, 7) == pytest.approx(1.3520)
-    assert search(-1.6) == (6, [[4], [5, 6, 7]])
+    assert search(-1.6) == (6, [[3, 4, 5], [6, 7]])
+
+
+def test_small_error_takes_one_batch():
+    assert search(0.3) == (4, [[3, 4, 5]])
+    assert search(-0.45) == (4, [[3, 4, 5]])
 
 
 def test_search_walks_past_a_short_step():
@@ -70,7 +75,7 @@ def test_search_walks_past_a_short_step():
     while codes := trim.codes_to_run(measured):
         measured.update({code: errors[code] for code in codes})
     assert trim.best_code(measured) == 0
-    assert sorted(measured) == [0, 1, 2, 3, 4]
+    assert sorted(measured) == [0, 1, 2, 3, 4, 5]
 
 
 # the choice follows the value
