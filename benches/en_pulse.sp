@@ -23,7 +23,7 @@ ven en_base 0 pwl(0 0 2u 0 2.005u {dvdd})
 ben en_src 0 v = (v(timer) > v(delay) + 0.001 && v(timer) < v(delay) + 2) ? 0 : v(en_base)
 ren en_src en 1k
 
-.tran 20n 150u
+.tran 20n 115u
 
 .control
 save v(en) v(pgood) v(dvdd) v(vout) v(trigger)

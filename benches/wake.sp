@@ -9,15 +9,15 @@ ren en_src en 1k
 
 .control
 save v(en) v(pgood) v(dvdd) v(vout) v(run)
-tran 20n 80u
+tran 20n 65u
 let en_mid = v(en) - 0.5*v(dvdd)
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_en when en_mid=0 rise=1
 meas tran t_pgood when pgood_mid=0 rise=1
 let run_mid = v(run) - 0.5*v(dvdd)
 meas tran t_run when run_mid=0 rise=1
-meas tran v_final avg v(vout) from=75u to=80u
-meas tran v_peak max v(vout) from=2u to=80u
+meas tran v_final avg v(vout) from=60u to=65u
+meas tran v_peak max v(vout) from=2u to=65u
 meas tran v_pgood find v(vout) at=t_pgood
 let band_low = 0.99*v_final
 meas tran t_band when v(vout)=band_low rise=last

@@ -45,7 +45,7 @@ ren en_src en 1k
 
 .control
 save v(en) v(pgood) v(dvdd) v(vout)
-tran 20n 80u
+tran 20n 65u
 let en_mid = v(en) - 0.5*v(dvdd)
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_en when en_mid=0 rise=1
@@ -53,8 +53,8 @@ meas tran t_pgood when pgood_mid=0 rise=1
 
 * settled output from 5 us after pgood to the end
 let t_settled = t_pgood + 5e-6
-meas tran v_final avg v(vout) from=$&t_settled to=80u
-meas tran v_peak max v(vout) from=$&t_en to=80u
+meas tran v_final avg v(vout) from=$&t_settled to=65u
+meas tran v_peak max v(vout) from=$&t_en to=65u
 meas tran v_pgood find v(vout) at=$&t_pgood
 
 let wake = (t_pgood - t_en)*1e6

@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was read against the specification by readers with no part in it. Each finding
-below names the case that fails, its severity, the fix that the design carries and the run
-that covers it. Figures come from the schematic netlists of this project, run through
-``signoff`` with the configuration ``signoff/matlo.toml``, and each names its bench.
+The plan was read against the specification by readers with no part in it, and the first cut
+was read again in the same way. Each finding below names the case that fails, its severity, the
+fix that the design carries and the run that covers it. Figures come from ``signoff run
+signoff/matlo.toml``, each with its bench. The benches simulate the extracted layout of
+matlo_ea (the OTA, the generator and Cc) and the schematic netlists of every other block, so a
+figure of a bench that holds matlo_ea (noise, psrr, stability, wake, iq, shutdown, system,
+loadstep, accuracy and the supply benches) comes from the extracted core, and a block bench's
+figure from the schematic.
 
 Findings on the plan
 --------------------
@@ -26,7 +30,7 @@ Findings on the plan
      - Two wells, NWP for the pair from its common-source node and NWT for the tail from VIN,
        each with its own generator leg.
      - Bench bbgen, rows ``fbb_nwp_*``, ``fbb_nwt_*``, ``fbb_nwc_*`` at -20 C and 85 C on
-       every corner. Measured: NWP 0.386 to 0.395 V, NWT 0.394 to 0.397 V and NWC 0.380 to 0.388 V at -20 C; NWP 0.317 to 0.320 V, NWT 0.321 to 0.322 V and NWC 0.307 to 0.310 V at 85 C, over the tt, ss and ff transistors.
+       every corner. Measured: NWP 0.386 to 0.395 V, NWT 0.394 to 0.397 V and NWC 0.375 to 0.384 V at -20 C; NWP 0.317 to 0.320 V, NWT 0.321 to 0.322 V and NWC 0.306 to 0.307 V at 85 C, over the tt, ss and ff transistors.
    * - R2
      - A tail reference diode outside the forward-biased well lets the tail current grow
        2 to 2.6 times under forward bias.
@@ -40,46 +44,58 @@ Findings on the plan
      - One fixed tap at 97% of 1.2 V (the code 1 node of the divider), and a comparator with a
        3-sigma offset below 2.5 mV.
      - Bench pgtrip, row ``pg_trip``. Measured: PG_CMP rises at 96.95 to 97.00% of 1.2 V over the four corners.
-       Bench pgcomp, row ``pgcomp_offset``: the mean less and plus three sigma span -2.26 to +1.92 mV over 20 mismatch samples at tt. The wake bench at codes 0 and 7 is pending.
+       Bench pgcomp, row ``pgcomp_offset``: the mean less and plus three sigma span -1.14 to +1.62 mV over 20 mismatch samples at tt,
+       and row ``pgcomp_offset_hot`` -1.24 to +1.62 mV at ff_hot. Bench wake_trim, rows ``wake_trim_*``, wakes at codes 0 and 7 with a DC
+       offset between FBO and FBI that the trim search answers with those codes (-21.2 mV for code 0, +14.2 mV for code 7):
+       38.5 to 42.5 us, overshoot at most 0.34%, PGOOD error at most 0.011%, at the four corners and 0 and 2 mA.
    * - R4
      - VIN arriving while EN is high skips the soft start and VOUT follows VIN.
      - serious
      - A VIN-good detector holds the clamp and discharge on and the bias off, and joins EN in
        the sequencer's reset.
-     - The detector is built (bench vgood, rows ``vgood_*``). The system run with VIN ramps of
-       10 us and 1 ms with EN high is pending.
+     - Bench vgood, rows ``vgood_*``. Bench vinramp, rows ``vinramp_overshoot`` and
+       ``vinramp_pgood_early``: VIN from 0 V in 10 us with EN high and 1 mA gives no overshoot at the
+       four corners, and PGOOD rises 33.5 to 37.5 us after the ramp with VOUT within 0.002% of its
+       final value. The 1 ms ramp is ``make ramps``, outside CI, with its result in the datasheet.
    * - R5
      - Flops that never reset, or a clock stopped in GOOD, leave PGOOD high with VOUT low.
      - serious
      - PGOOD is the registered flag AND the live comparator, the shifters rest in the safe
        state with DVDD absent (or with BAD high), and EN is low while DVDD ramps.
-     - Shifter safe state: bench ls, row ``ls_safe``. The logic bench from forced register
-       states and the DVDD ramp with a stopped clock are pending.
+     - Shifter safe state: bench ls, row ``ls_safe``. Bench dvdd, rows ``dvdd_*``: DVDD ramped
+       with EN low and then EN raised, DVDD removed while regulating and returned for a second
+       wake. PGOOD falls with DVDD, the shifters rest in their safe state, the current from VIN
+       with DVDD absent is at most 4.2 nA, and the second wake takes 38.5 to 42.5 us. Bench
+       clkstop, rows ``clkstop_*``: with the clock stopped in GOOD a droop clears PGOOD within
+       2.7 to 3.5 ns. The logic bench from forced register states and a DVDD ramp with EN high
+       wait for the sequencer's own benches.
    * - R6
      - Without forward bias the comparator's tail keeps about 0.05 V at ss_cold and 1.5 V.
      - serious
      - The comparator's pair gets its own well NWC from a third generator leg.
-     - Bench pgcomp, row ``pgcomp_headroom``. Measured: 0.44 V at ss_cold and 1.5 V with NWC 0.39 V forward of CSC, 0.83 V at tt.
+     - Bench pgcomp, row ``pgcomp_headroom``. Measured: 0.43 V at ss_cold and 1.5 V, the lowest of the four corners.
    * - R7
      - A pass device sized at ss_cold needs its gate below 0.45 V at ss_hot, 1.5 V and 2 mA.
      - serious
-     - Pass PMOS of 620 um by 0.5 um, sized so that its gate stays above 0.45 V at 2 mA and code 7 at every corner.
-     - Bench pass, row ``pass_gate``. Measured: 0.467 V at ss_cold, 2 mA and code 7, the lowest of the four corners (ss_hot is not the worst, see the design failures). Shutdown leakage at ff_hot: bench shutdown. Measured: 3.5 nA at tt and at most 31 nA (ss_hot) with EN low.
+     - Pass PMOS of 1240 um by 0.5 um (620 um in the first cut, widened for the load step, see C4), so that its gate stays above 0.45 V at 2 mA and code 7 at every corner.
+     - Bench pass, row ``pass_gate``. Measured: 0.569 V at ss_cold, 2 mA and code 7, the lowest of the four corners. Shutdown leakage: bench shutdown, row ``shutdown``. Measured: 2.7 to 18.8 nA with EN low over the four corners.
    * - R8
      - A 120 kOhm divider draws 9.0 uA at ss_hot.
      - minor
      - A 104 kOhm rppd string.
-     - Bench pass, row ``divider_current``, with VOUT at the lowest trimmed output. Measured: 10.18 uA at ss_hot, 11.32 uA at tt.
+     - Bench pass, row ``divider_current``, with VOUT at the lowest trimmed output. Measured: 10.18 uA at ss_hot, 12.43 uA at ff_hot.
    * - R9
      - The OTA noise budget left out the folding sinks.
      - minor
      - The sinks are long, low-gm devices on their own bias line VBNS.
-     - Bench noise, row ``noise``. Measured: 49.0 uVrms at tt and 1 mA, above the 36 uVrms budget and within the 60 uVrms limit. The input pair and the folding sinks give most of it, flicker noise below 1 kHz.
+     - Bench noise, row ``noise``. Measured in the first cut: 49.0 uVrms at tt and 1 mA, above the 36 uVrms budget. The input pair and the folding sinks gave most of it, flicker noise below 1 kHz. Now 39.0 uVrms on the extracted core, see C1.
    * - R10
      - The clamp lifts the gate fast enough that Cc kicks VOUT up on shutdown.
      - minor
-     - The clamp's pull-up is a 1 um by 2 um PMOS, weaker than the 20 kOhm discharge.
-     - Bench shutdown prints ``kick_mv``. Measured: 0.01 to 0.02 mV at the four corners. A quick EN return is pending.
+     - The clamp's pull-up is a 1 um by 2 um PMOS, weaker than the discharge, now 5 kOhm (see the design failures for the soft start).
+     - Bench shutdown prints ``kick_mv``. Bench en_pulse, rows ``en_pulse_*``: EN low for 2 us
+       in the soft start and while regulating. Measured: kick at most 2.5 mV, overshoot at most
+       0.30%, PGOOD cleared while EN is low and never early (error at most 0.0011%).
 
 Cases from the second reading
 -----------------------------
@@ -105,14 +121,16 @@ Cases from the second reading
      - serious
      - A low on the comparator clears the good flag and sets a droop flop, both
        asynchronously. The droop flop passes its own synchroniser and restarts the count.
-     - Bench seq_smoke, row ``seq_smoke``, with a 200 ns droop. Measured: ``errors = 0`` and ``restart_ok = 1`` at the four corners. The stopped-clock case
-       waits for the logic bench.
+     - Bench seq_smoke, row ``seq_smoke``, with a 200 ns droop. Measured: ``errors = 0`` and ``restart_ok = 1`` at the four corners. Bench clkstop,
+       rows ``clkstop_droop`` and ``clkstop_pgood_delay``: with the clock stopped in GOOD, a droop clears PGOOD at once (2.7 to 3.5 ns from the comparator)
+       at the four corners. The same case in the logic bench waits for that bench.
    * - S3
      - The level shifter's weakest case is slow transistors at -20 C with VIN at 2.0 V against
        DVDD at 1.08 V, where the latch is strongest against the pull-down.
      - serious
      - The pull-downs are 4 um wide against 0.5 um by 2 um latch devices.
-     - Bench ls at ss_cold with VIN at 2.0 V, rows ``ls_worst_*``. Measured: 0.94 ns rising and 4.55 ns falling, safe state held.
+     - Bench ls at ss_cold with VIN at 2.0 V, rows ``ls_worst_*``. Measured: 0.87 ns rising and 4.61 ns falling, safe state held.
+       Bench wake at the same crossing, rows ``wake_worst_*``: 39.5 us, overshoot at most 0.24%, PGOOD error at most 0.0001%.
    * - S4
      - The generator's diode in this kit is a vertical PNP whose collector is the substrate,
        so its emitter current is taken from the node it references.
@@ -120,4 +138,101 @@ Cases from the second reading
      - Each leg is a pnpMPA with its collector at VSS, and the tail carries the NWP leg's
        emitter and divider current on top of the pair.
      - Bench bbgen prints ``nwp_leg_ua`` and ``nwc_leg_ua``, rows ``bbgen_nwp_leg`` and
-       ``bbgen_nwc_leg``. Measured: the NWP leg takes 1.12 to 1.53 uA and the NWC leg 0.56 to 0.79 uA.
+       ``bbgen_nwc_leg``. Measured: the NWP leg takes 1.12 to 1.53 uA and the NWC leg 0.50 to 0.74 uA.
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Noise margin over temperature. The noise bench at 1 mA gave 49.0 uVrms at tt, 58.6 at
+       ss_hot, 56.2 at ff_hot and 44.4 at ss_cold, against 60 uVrms, before the extracted core
+       and the mismatch spread. Flicker noise of the input pair and the folding sinks below
+       1 kHz gave most of it.
+     - serious
+     - Device area for flicker noise: the pair from 2 x 40 um by 1 um to 120 um by 3 um, the
+       sinks from 1 um by 8 um units to 36 um by 16 um, the loads to 192 um by 4 um. The
+       divider's current is unchanged.
+     - Bench noise, row ``noise`` at tt and project row ``noise_corners`` at every corner, both
+       on the extracted core. Measured: 39.0 uVrms at tt, 34.5 to 46.8 uVrms over the four
+       corners (ss_hot highest). The schematic gave 39.2, 34.6, 47.0 and 46.2 uVrms at tt, ss_cold,
+       ss_hot and ff_hot before the core was drawn.
+   * - C2
+     - Wake-up margin. VOUT was within 1% about 28 us after EN at tt, yet PGOOD rose at 53.5 us,
+       54.5 us at the slowest corner, so the settling count set the margin.
+     - minor
+     - The count is sized from the slowest settling into 1% of the final value, measured from RUN:
+       10.0 to 17.6 us over the corners, 0 to 2 mA, trim codes 0 and 7 and mismatch samples. A count
+       of 28 cycles leaves at least 5 us between that moment and PGOOD.
+     - Bench wake, rows ``wake_time``, ``wake_count_margin`` (at least 5 us, every corner and
+       load) and ``wake_count_margin_spread`` (five mismatch samples at ss_hot and 2 mA, the
+       slowest case). Measured: wake 38.5 to 42.5 us, margin 10.6 us at least over the corners
+       and 9.8 us over the samples. The trim-code runs of R3 give the same wake times.
+   * - C3
+     - A VIN ramp from 0 V with EN high stopped ngspice at ss_cold before the first time point.
+       The operating point search at VIN = 0 V failed at the detector's input PNP.
+     - serious
+     - At VIN = 0 V every node of the VIN domain is undriven. The search converges with the
+       detector alone, and with VIN at 0.3 V, but not with the detector and the sequencer's
+       co-simulation together. The VIN-ramp bench starts its transient from every node at 0 V
+       (``uic``), which is the state of the circuit with VIN absent, and the ramp still starts at
+       0 V. The circuit is unchanged, so the operating point search at VIN = 0 V remains open.
+     - Bench vinramp, rows ``vinramp_overshoot`` and ``vinramp_pgood_early``, at every corner.
+       Measured: no overshoot, PGOOD 33.5 to 37.5 us after the ramp, never early.
+   * - C4
+     - Load transient. At tt a 0 to 1 mA step in 1 us pulled VOUT down by 229 mV and releasing
+       2 mA lifted it to 1.506 V, with PGOOD dropping on every step. The stretch row asks for a
+       droop of at most 150 mV on the 0.1 to 1 mA step.
+     - serious
+     - Three recorded attempts. The pass device was widened from 620 um to 1240 um, which cut the
+       gate swing that a step needs (droop at ss_hot 180 to 147 mV). Twice the tail and sink
+       current gave 178 to 154 mV in a separate trial, and was not kept, because it spends
+       about 8 uA of the quiescent budget and lowers the phase margin. Cc was cut from 40 pF to
+       32 pF, which raised the OTA's slew rate at the gate (147 to 141 mV). No new circuit entered
+       the loop, so no architecture review was needed.
+     - Bench loadstep, project stretch row ``droop_transistors`` (at most 150 mV). Measured on
+       the extracted core: 103 to 142 mV droop and 113 to 149 mV release over the four corners for
+       0.1 to 1 mA and back, and 220 to 313 mV and 229 to 282 mV for 0 to 2 mA and back. PGOOD
+       still drops on both steps at every corner, because any droop above 3% of 1.2 V (36 mV)
+       trips the comparator. That is left open, with the figures in the datasheet.
+   * - C5
+     - The EN shifter had no safe state. Its FORCE was tied to VSS, so with DVDD collapsed ENV
+       stayed at VIN and the detector drew 1.24 to 1.73 uA from VIN with EN low.
+     - serious
+     - The detector's DVDD-absent node, buffered as DVDD_LOW, drives the EN shifter's FORCE, so
+       ENV is held low while DVDD is absent.
+     - Bench dvdd, rows ``dvdd_shutdown`` and ``dvdd_safe``, at every corner. Measured: at most
+       4.2 nA from VIN with DVDD removed after a run, and the shifters in their safe state.
+   * - C6
+     - Spreads that CI did not sample. Over 20 mismatch samples at ff_hot the detector drew up
+       to 2.27 uA at mean plus three sigma against 2 uA, the comparator's rising trip reached
+       -2.52 mV at ss_hot against 2.5 mV, and the NWC leg 1.02 uA against 1 uA.
+     - minor
+     - The detector's self-biased loop, its mirror and the comparator tail went from 2 um2 to
+       32 um2 devices and its resistor from 225 to 300 kOhm. The comparator pair went to 64 um by
+       6 um and its load to 9.2 um by 31 um. The NWC leg's sink went to 8 um by 6 um.
+     - Rows with 20 mismatch samples at their worst corner: ``vgood_current_spread`` (bench
+       vgood_idd, ff_hot, 2.0 V) 1.58 uA, ``pgcomp_offset_hot`` (ss_hot and ff_hot) -1.24 to
+       +1.62 mV, ``bbgen_nwc_leg_spread`` (ss_hot and ff_hot) 0.80 uA at most.
+   * - C7
+     - Benches that could not finish. The vgood bench stopped with a time step too small at
+       the detector's PNP in 11 of 160 runs, and the pass bench at its operating point at
+       ss_cold with VIN 2.0 V, best-case passives and 2 mA.
+     - minor
+     - The pass and OTA benches settle the loop in a transient and reload it with that state
+       as a ``.nodeset``. Every configuration now solves with gear integration, gmin of
+       1e-13 and the default charge tolerance, which ends the stalls at the kit's pnpMPA. The
+       detector's enabled current is taken from a short bench of its own, vgood_idd.
+     - Benches vgood, vgood_idd and pass at every corner, and ``make crossings``. Measured: the
+       pass bench at ss_cold, 2.0 V and best-case passives gives 1.075 V at the gate and 12.67 uA
+       in the divider. The long vgood bench still stopped in one of 20 mismatch samples at ff_hot
+       (sample 9, as BAD fell at 14.6 ms), so its current is no longer sampled there. That stall
+       is not mended and no row runs the long bench on mismatch samples.

@@ -78,7 +78,105 @@ at ss_hot as the plan expected. The device is now 620 um wide.
 Overshoot on load release
 -------------------------
 
-A load step from 2 mA to 0 in 1 us lifts VOUT to about 1.52 V at tt, and only the divider's
-current brings it back, over about 10 us. The OTA can move the gate through Cc at only about
-0.2 V/us, so VOUT carries the gate up through Cc. No limit of the specification covers this
+A load step from 2 mA to 0 in 1 us lifted VOUT to about 1.52 V at tt in the first cut, and only
+the divider's current brought it back, over about 10 us. The OTA can move the gate through Cc
+at only about 0.2 V/us, so VOUT carries the gate up through Cc. With the wider pass device and
+the smaller Cc of the load-step repairs below, the loadstep bench reads a release of 229 to
+282 mV over the four corners on the extracted core. No limit of the specification covers this
 step, and it is left open. The accuracy search orders its points so that the load only steps up.
+
+Noise margin at the hot corners
+-------------------------------
+
+The noise bench gave 58.6 uVrms at ss_hot and 56.2 uVrms at ff_hot against 60 uVrms, before
+any extraction or mismatch. The pair, the folding sinks and the loads were still sized for
+matching and headroom, so their flicker noise set the figure below 1 kHz. All three now carry
+several times the gate area (pair 120 um by 3 um, sinks 36 um by 16 um, loads 192 um by 4 um),
+which gives 34.5 to 46.8 uVrms over the corners on the extracted core.
+
+Wake-up set by the settling count
+---------------------------------
+
+PGOOD rose 53.5 us after EN at tt, 25 us after VOUT was within 1%, because the count of 40
+cycles had been chosen before any settling was measured. The wake bench now prints the
+settling time from RUN and the margin to PGOOD, and the count is 28 cycles, which leaves at
+least 9.8 us over the corners, loads, trim codes and mismatch samples.
+
+Droop on a fast load step
+-------------------------
+
+A 0.1 to 1 mA step in 1 us drooped 180 mV at ss_hot with the 620 um pass device and 40 pF of
+Cc, because the OTA slews the gate at about 0.2 V/us and the step needs more gate swing than
+that in 1 us. Doubling the pass width halved the swing that the step needs (147 mV). Doubling
+the tail and the sinks gave 154 mV from 178 mV in a trial, but cost about 8 uA of quiescent
+current and phase margin, and was dropped. Cutting Cc to 32 pF raised the slew rate and gave
+141 mV, within the 150 mV of the stretch row at every corner.
+
+Overshoot of VBN at bias enable
+-------------------------------
+
+When BIAS_EN rose, VBN rose to about 1.4 V for a few hundred nanoseconds before it settled,
+because the mirror's cascode line VBNC started from VSS while VBP was still at VIN. The cascode
+line is now lifted from VIN by a pair of start-up devices while VBP is high, so VBN no longer
+overshoots.
+
+Solver stalls at the pnpMPA
+---------------------------
+
+Transients of the whole core stopped with a time step too small at the kit's pnpMPA, in the
+detector and in the generator, at moments that moved with the step limit and the charge
+tolerance. Raising the charge tolerance per bench moved the stall elsewhere. A gmin of 1e-13
+with the default charge tolerance, gear integration and a trtol of 1 ends them in every bench.
+The accuracy bench still repeats a stalled run with a smaller step limit before the sample
+fails.
+
+Kick of VOUT when EN falls in the soft start
+--------------------------------------------
+
+EN low for 2 us during the soft start lifted VOUT by 18 to 42 mV, because the clamp pulls the
+gate to VIN through Cc faster than the 20 kOhm discharge can hold VOUT while the pass device
+turns off. A 5 kOhm discharge (rppd 1 um by 19.4 um, with a 16 um switch) holds the kick to
+1.6 to 2.5 mV. The shutdown current is unchanged, because the discharge path is off with EN
+high and draws from VOUT only.
+
+Shutdown current read too early after DVDD falls
+------------------------------------------------
+
+The dvdd bench read 1.18 uA from VIN at ss_hot with DVDD absent, against 1 uA, in a window 15 to
+25 us after DVDD fell. The current was still falling then, and reads 4.2 nA at most 45 to 55 us
+after DVDD fell. The bench now holds DVDD off for 55 us and reads it in that later window.
+
+Safe state of the EN shifter
+----------------------------
+
+The EN shifter's FORCE was tied to VSS, so when DVDD collapsed while regulating, EN and its
+complement both fell to 0 V and the latch kept ENV at VIN. The detector stayed enabled and drew
+1.24 uA from VIN at tt with EN low. The detector's DVDD-absent node, buffered as DVDD_LOW, now
+drives that FORCE.
+
+Spread of the detector, the comparator and the NWC leg
+------------------------------------------------------
+
+Over 20 mismatch samples the detector drew 2.27 uA at ff_hot at mean plus three sigma, the
+comparator's rising trip reached -2.52 mV at ss_hot, and the NWC leg 1.02 uA, each against its
+row. Each used minimum-area devices where a few millivolts of threshold spread move the
+result. The detector's self-biased loop, mirror and comparator tail went to 32 um2 devices and
+its resistor to 300 kOhm, the comparator pair to 64 um by 6 um with a 9.2 um by 31 um load, and
+the NWC leg's sink to 8 um by 6 um.
+
+Operating point at VIN = 0 V
+----------------------------
+
+A VIN ramp from 0 V with EN high stopped ngspice at ss_cold before the first time point, after
+gmin and source stepping failed at the detector's input PNP. The same search converges with the
+detector alone and with VIN at 0.3 V. The VIN-ramp bench now starts from every node at 0 V
+(``uic``), the state of the circuit with VIN absent, and the circuit is unchanged.
+
+Operating points of the pass and OTA benches
+--------------------------------------------
+
+The pass bench found no operating point at ss_cold with VIN at 2.0 V, best-case passives and
+2 mA. It now settles the loop in a transient and reloads it with that state as a ``.nodeset``,
+as the small-signal benches do, and the OTA bench does the same. The OTA bench simulates the
+schematic leaf cells, because extraction renames the tail's internal node that it probes.
+

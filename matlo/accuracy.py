@@ -1,3 +1,5 @@
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
@@ -192,16 +194,67 @@ def simulate(folder, name, text):
     return result.stdout
 
 
+def run_key(root, header, netlist, points):
+    """A digest of everything that a run reads, apart from the folder it runs in."""
+    digest = hashlib.sha256()
+    digest.update(deck(root, pathlib.Path("header"), pathlib.Path("netlist"), points).encode())
+    for path in (header, netlist, root / "spice/matlo_core.spice"):
+        lines = path.read_text().splitlines()
+
+        # a header's first line names its corner and sample only
+        if path == header and lines and lines[0].startswith("*"):
+            lines = lines[1:]
+        digest.update("\n".join(lines).encode())
+    return digest.hexdigest()
+
+
+class SharedRuns:
+    """Typical runs kept for the other corners' samples, which draw the same mismatch.
+
+    A sample's seed sets its draw at every corner, so the typical run of sample k is the same
+    deck at each corner. The first process to need it runs it under a lock, and the others
+    read its log.
+    """
+
+    def __init__(self, store):
+        self.store = store
+        self.store.mkdir(exist_ok=True)
+
+    def log(self, key, run):
+        with open(self.store / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            kept = self.store / f"{key}.log"
+            if kept.is_file():
+                return kept.read_text(), True
+            text = run()
+            partial = self.store / f"{key}.partial"
+            partial.write_text(text)
+            partial.rename(kept)
+            return text, False
+
+
 class Sample:
-    def __init__(self, root, folder, header, netlist):
+    def __init__(self, root, folder, header, netlist, shared=None):
         self.root, self.folder = root, folder
         self.header, self.netlist = header, netlist
+        self.shared = shared
         self.runs = 0
         self.monitor = None
 
     def measure(self, label, points):
         self.runs += 1
-        log = simulate(self.folder, f"{label}_{self.runs}", deck(self.root, self.header, self.netlist, points))
+        name = f"{label}_{self.runs}"
+
+        def run():
+            return simulate(self.folder, name, deck(self.root, self.header, self.netlist, points))
+
+        if self.shared is None:
+            log = run()
+        else:
+            log, kept = self.shared.log(run_key(self.root, self.header, self.netlist, points), run)
+            if kept:
+                (self.folder / f"{name}.log").write_text(log)
+                print(f"{name}: the same deck was run for another corner's sample, and its log is used")
         monitor = trim.parse_monitor(log)
         if self.monitor is None:
             self.monitor = monitor
@@ -234,7 +287,7 @@ def main():
     header = folder / "typical_header.spice"
     header.write_text(typical_header(corner_header.read_text(), typical_corner(root)))
 
-    typical = Sample(root, folder, header, netlist)
+    typical = Sample(root, folder, header, netlist, SharedRuns(folder.parent / "typical_runs"))
     corner = Sample(root, folder, corner_header, netlist)
 
     # codes are ranked by the mean error over the loads, which centres the load regulation on 1.2 V

@@ -208,3 +208,61 @@ def test_deck_sets_each_point():
     assert sorted(seen) == sorted(points)
     assert len(seen) == len(points)
     assert text.index("xdut ") < text.index("xmonitor ")
+
+
+# typical runs kept across corners
+
+def write_inputs(folder, header_text):
+    folder.mkdir()
+    header = folder / "typical_header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text("* cells\n")
+    return header, netlist
+
+
+def test_run_key_ignores_the_sample_label(tmp_path):
+    points = [(4, 0), (4, 2000)]
+    body = ".lib models mos_tt_mismatch\n.option seed=3\n.temp 27\n"
+    first = accuracy.run_key(ROOT, *write_inputs(tmp_path / "a", "* tt sample 3\n" + body), points)
+    second = accuracy.run_key(ROOT, *write_inputs(tmp_path / "b", "* ss_hot sample 3\n" + body), points)
+    assert first == second
+
+
+@pytest.mark.parametrize("change", [(".option seed=3", ".option seed=4"), (".temp 27", ".temp 85")])
+def test_run_key_follows_the_header(tmp_path, change):
+    points = [(4, 0), (4, 2000)]
+    body = ".lib models mos_tt_mismatch\n.option seed=3\n.temp 27\n"
+    first = accuracy.run_key(ROOT, *write_inputs(tmp_path / "a", "* tt sample 3\n" + body), points)
+    second = accuracy.run_key(ROOT, *write_inputs(tmp_path / "b", "* tt sample 3\n" + body.replace(*change)), points)
+    assert first != second
+
+
+def test_run_key_follows_the_points(tmp_path):
+    inputs = write_inputs(tmp_path / "a", "* tt sample 3\n.option seed=3\n")
+    assert accuracy.run_key(ROOT, *inputs, [(4, 0)]) != accuracy.run_key(ROOT, *inputs, [(5, 0)])
+
+
+def test_shared_runs_run_once(tmp_path):
+    shared = accuracy.SharedRuns(tmp_path / "store")
+    calls = []
+
+    def run():
+        calls.append(1)
+        return "vout_code4_load0ua = 1.2\n"
+
+    assert shared.log("key", run) == ("vout_code4_load0ua = 1.2\n", False)
+    assert shared.log("key", run) == ("vout_code4_load0ua = 1.2\n", True)
+    assert shared.log("other", run) == ("vout_code4_load0ua = 1.2\n", False)
+    assert len(calls) == 2
+
+
+def test_shared_runs_keep_no_failed_run(tmp_path):
+    shared = accuracy.SharedRuns(tmp_path / "store")
+
+    def failing():
+        raise accuracy.BenchError("ngspice exited with 1")
+
+    with pytest.raises(accuracy.BenchError):
+        shared.log("key", failing)
+    assert shared.log("key", lambda: "again\n") == ("again\n", False)
