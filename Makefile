@@ -65,7 +65,7 @@ CROSSINGS := signoff/crossings/matlo_crossings.toml
 crossings: all
 	@mkdir -p build/crossings
 	@{ signoff sim signoff/matlo.toml $(BLOCK_BENCHES) --corner ff_hot --at vdd=1.5 --out build/crossings/ff_hot_1v5; \
-	  signoff sim signoff/matlo.toml $(BLOCK_BENCHES) --corner ff_hot --at temp=-20 --out build/crossings/ff_cold_2v0; \
+	  signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ff_cold --out build/crossings/ff_cold_2v0; \
 	  signoff sim signoff/matlo.toml $(BLOCK_BENCHES) --corner ss_cold --at vdd=2.0 --out build/crossings/ss_cold_2v0; \
 	  signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_bcs --out build/crossings/ss_bcs_1v5; \
 	  signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner ss_bcs --at vdd=2.0 --out build/crossings/ss_bcs_2v0; \

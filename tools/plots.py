@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots: reruns three benches at tt with their vectors written out, and draws them."""
+"""Datasheet plots: reruns four benches at tt with their vectors written out, and draws them."""
 import os
 import pathlib
 import subprocess
@@ -19,13 +19,16 @@ RUNS = {
     "wake": ("iload=1e-3", "tt_iload_0.001", "wrdata wake.txt v(vout) v(pgood) v(en)"),
     "noise": ("iload=1e-3", "tt_iload_0.001", "setplot noise1\nwrdata noise.txt onoise_spectrum"),
     "stability": ("iload=1e-3", "tt_iload_0.001", "wrdata loop.txt gain_db phase"),
+    "loadstep": (None, "tt", "wrdata loadstep.txt v(vout) v(pg_cmp)"),
 }
 
 
 def rerun(bench, sweep, folder, lines):
     out = WORK / bench
-    subprocess.run(["signoff", "sim", "signoff/matlo.toml", bench, "--corner", "tt", "--at", sweep, "--out", str(out)],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    command = ["signoff", "sim", "signoff/matlo.toml", bench, "--corner", "tt", "--out", str(out)]
+    if sweep:
+        command += ["--at", sweep]
+    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     run = out / "spec" / bench / folder
     deck = (run / "run.sp").read_text()
     head, tail = deck.rsplit(".endc", 1)
@@ -51,7 +54,7 @@ def main():
     axis.plot(time * 1e6, values[:, 0], label="VOUT")
     axis.plot(time * 1e6, values[:, 1], label="PGOOD")
     axis.plot(time * 1e6, values[:, 2], label="EN", linestyle=":")
-    axis.set(xlabel="time (us)", ylabel="V", title="wake-up at 1 mA, tt, schematic (bench wake)")
+    axis.set(xlabel="time (us)", ylabel="V", title="wake-up at 1 mA, tt, extracted core (bench wake)")
     axis.legend(loc="lower right")
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -60,7 +63,7 @@ def main():
     frequency, values = columns(runs["noise"] / "noise.txt")
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.loglog(frequency, values[:, 0] * 1e9)
-    axis.set(xlabel="frequency (Hz)", ylabel="nV/rtHz", title="output noise at 1 mA, tt, schematic (bench noise)")
+    axis.set(xlabel="frequency (Hz)", ylabel="nV/rtHz", title="output noise at 1 mA, tt, extracted core (bench noise)")
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(OUT / "noise_tt.png", dpi=90)
@@ -68,13 +71,23 @@ def main():
     frequency, values = columns(runs["stability"] / "loop.txt")
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     gain.semilogx(frequency, values[:, 0])
-    gain.set(ylabel="dB", title="loop gain at 1 mA, tt, schematic (bench stability)")
+    gain.set(ylabel="dB", title="loop gain at 1 mA, tt, extracted core (bench stability)")
     phase.semilogx(frequency, values[:, 1])
     phase.set(xlabel="frequency (Hz)", ylabel="degrees")
     for axis in (gain, phase):
         axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(OUT / "loop_tt.png", dpi=90)
+
+    time, values = columns(runs["loadstep"] / "loadstep.txt")
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(time * 1e6, values[:, 0], label="VOUT")
+    axis.set(xlabel="time (us)", ylabel="V", ylim=(0.85, 1.55),
+             title="load steps 0.1-1-0.1 mA and 0-2-0 mA in 1 us, tt, extracted core (bench loadstep)")
+    axis.title.set_fontsize(9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "loadstep_tt.png", dpi=90)
 
 
 if __name__ == "__main__":
