@@ -665,7 +665,7 @@ Layout
 
 matlo_ea is drawn in Magic by ``layout/matlo_ea.tcl`` on the PDK's device generators, and the
 layout description gives its floorplan, checks and extraction. It is DRC clean in the PDK's deck,
-matches its schematic in LVS, and covers 129,420 um2 (configuration ``signoff/matlo_ea.toml``).
+matches its schematic in LVS, and covers 129,417 um2 (configuration ``signoff/matlo_ea.toml``).
 
 .. image:: img/matlo_ea_layout.png
    :width: 50%

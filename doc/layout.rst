@@ -95,3 +95,32 @@ on the extracted netlist at three corners and measures two of the PDK's rules wi
 
 The layer numbers come from the PDK's layer properties (``sg13g2.lyp``). In
 ``signoff/matlo.toml`` the benches of the regulator simulate the extracted ``matlo_ea``.
+
+Results
+-------
+
+From ``signoff run signoff/matlo_ea.toml`` on the drawn core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, PDK deck
+     - no violation
+   * - LVS
+     - 30 devices and 13 ports match
+   * - extraction
+     - 3332 fF of wiring capacitance, no wiring resistance
+   * - area
+     - 129,417 um2
+   * - NWP forward bias, testbench ``ea`` on the extraction, row ``ea_fbb_nwp``
+     - 0.316 to 0.395 V over tt, ss_cold and ff_hot
+   * - LU.b and wide-line space, rows ``lu_b`` and ``wide_space``
+     - 0 violations each
+   * - planted fault ``joined_wells`` (the pair's well tied to VIN in the script)
+     - caught by LVS
+
+The extraction is capacitance only, so the series resistance of the wiring is not in any
+figure of the regulator.
