@@ -511,7 +511,8 @@ Each mode change runs at the four corners, on the extracted core, in a bench of 
      - no overshoot, PGOOD 33.5 to 37.5 us after the ramp and never early
    * - VIN from 0 V in 1 ms, EN high, 1 mA
      - ``make ramps``, outside CI
-     - RAMPS_RESULT
+     - overshoot 0.19 to 0.28%, PGOOD 41 to 270 us before the ramp ends with VOUT within
+       0.27% of its final value (``make ramps``, 2026-12-25)
    * - DVDD ramped with EN low, then EN raised; DVDD removed while regulating; DVDD and the clock
        returned
      - dvdd, ``dvdd_*``

@@ -56,7 +56,8 @@ Findings on the plan
      - Bench vgood, rows ``vgood_*``. Bench vinramp, rows ``vinramp_overshoot`` and
        ``vinramp_pgood_early``: VIN from 0 V in 10 us with EN high and 1 mA gives no overshoot at the
        four corners, and PGOOD rises 33.5 to 37.5 us after the ramp with VOUT within 0.002% of its
-       final value. The 1 ms ramp is ``make ramps``, outside CI, with its result in the datasheet.
+       final value. The 1 ms ramp, ``make ramps`` outside CI, gives an overshoot of 0.19 to 0.28% and
+       PGOOD during the ramp with VOUT within 0.27% of its final value, at the four corners.
    * - R5
      - Flops that never reset, or a clock stopped in GOOD, leave PGOOD high with VOUT low.
      - serious
