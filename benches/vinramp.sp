@@ -13,8 +13,9 @@ set num_threads=1
 save v(vin) v(vout) v(pgood) v(dvdd)
 let stop_time = ramp_time + 100u
 let final_from = stop_time - 10u
-* Start from every node at 0 V without an operating point. With VIN at 0 V every VIN-domain node
-* is undriven, and the search for one fails at ss_cold with DVDD at 1.08 V.
+* Start from every node at 0 V. At VIN = 0 V the operating point differs from this only in the DVDD
+* domain, which settles within nanoseconds. ngspice cannot find that point at ss_cold because the
+* VIN-good detector's sense nodes fall to subnormal floating-point values, which end in NaN.
 tran 20n $&stop_time uic
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_pgood when pgood_mid=0 rise=1
