@@ -532,8 +532,9 @@ Each mode change runs at the four corners, on the extracted core, in a bench of 
      - 39.5 us, overshoot at most 0.24%
 
 A DVDD ramp with EN and VIN_OK already high is not run yet, because the sequencer does not reset
-in that case. The VIN-ramp bench starts its transient from every node at 0 V, because the
-operating point search at VIN = 0 V fails at ss_cold (see the design review).
+in that case. The VIN-ramp bench starts its transient from every node at 0 V, because ngspice's
+operating point search at VIN = 0 V fails at ss_cold on subnormal numbers (see the design
+review).
 
 Crossings
 ---------

@@ -179,15 +179,19 @@ Findings on the first cut
        and 9.8 us over the samples. The trim-code runs of R3 give the same wake times.
    * - C3
      - A VIN ramp from 0 V with EN high stopped ngspice at ss_cold before the first time point.
-       The operating point search at VIN = 0 V failed at the detector's input PNP.
+       The operating point search at VIN = 0 V failed at the detector's input PNP, with every
+       node at NaN.
      - serious
-     - At VIN = 0 V every node of the VIN domain is undriven. The search converges with the
-       detector alone, and with VIN at 0.3 V, but not with the detector and the sequencer's
-       co-simulation together. The VIN-ramp bench starts its transient from every node at 0 V
-       (``uic``), which is the state of the circuit with VIN absent, and the ramp still starts at
-       0 V. The circuit is unchanged, so the operating point search at VIN = 0 V remains open.
+     - None in the circuit. The operating point exists, with every VIN-domain node at 0 V. The
+       detector's sense nodes, tied to the rest only through unbiased junctions and the shunt
+       conductances, are carried towards 0 V through ever smaller values, which become
+       subnormal numbers when cold and end in NaN in a device evaluation (see the design
+       failures). The VIN-ramp bench starts its transient from every node at 0 V (``uic``),
+       which differs from that point only in the DVDD domain, and the ramp still starts at 0 V.
      - Bench vinramp, rows ``vinramp_overshoot`` and ``vinramp_pgood_early``, at every corner.
-       Measured: no overshoot, PGOOD 33.5 to 37.5 us after the ramp, never early.
+       Measured: no overshoot, PGOOD 33.5 to 37.5 us after the ramp, never early. At ss_cold a
+       run from the operating point, found with subnormal numbers flushed to zero in a scratch
+       run, gave the same 36.5 us and no overshoot.
    * - C4
      - Load transient. At tt a 0 to 1 mA step in 1 us pulled VOUT down by 229 mV and releasing
        2 mA lifted it to 1.506 V, with PGOOD dropping on every step. The stretch row asks for a

@@ -168,9 +168,17 @@ Operating point at VIN = 0 V
 ----------------------------
 
 A VIN ramp from 0 V with EN high stopped ngspice at ss_cold before the first time point, after
-gmin and source stepping failed at the detector's input PNP. The same search converges with the
-detector alone and with VIN at 0.3 V. The VIN-ramp bench now starts from every node at 0 V
-(``uic``), the state of the circuit with VIN absent, and the circuit is unchanged.
+gmin and source stepping failed at the detector's input PNP, with every node at NaN. The
+operating point exists, and every VIN-domain node is at 0 V in it. The detector's sense nodes
+(TOP, HYS, T, A, B and E) are tied to the rest of the circuit only through junctions at zero bias
+and the shunt conductances, and the iterations carry them towards 0 V through ever smaller
+values. When cold these reach the subnormal range of floating point, and a device evaluation
+then returns NaN. A temperature sweep from 0 C moved the sense nodes from 1.7e-250 V to
+1.7e-300 V at -15 C and failed at -16 C. With subnormal numbers flushed to zero in a scratch run,
+the same search found the point in about 2 s, and the ramp from it gave the same figures as the
+bench. A 10 kOhm path from each sense node to VSS did not help, and the sequencer's co-simulation
+plays no part, so the circuit is unchanged. The VIN-ramp bench starts from every node at 0 V
+(``uic``), which differs from the operating point only in the DVDD domain.
 
 Operating points of the pass and OTA benches
 --------------------------------------------
