@@ -18,7 +18,7 @@ iinj 0 fbi dc 0 ac {iinj}
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
 * steps stay at 20 ns or less, because the extracted core stalls at a pnpMPA just after the
 * bias is enabled when they reach 50 ns
-tran 0.2u 50u 0 20n
+tran 0.2u 40u 0 20n
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp
