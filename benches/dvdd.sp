@@ -5,8 +5,8 @@ matlo: DVDD ramped up with EN low, removed while regulating, then returned for a
 .include sg13g2_stdcell.spice
 vin vin 0 {vdd}
 
-* dvdd: up from 5 us to 15 us, down from 80 us to 85 us, up again from 140 us to 145 us
-vdvdd dvdd 0 pwl(0 0 5u 0 15u {dvdd} 80u {dvdd} 85u 0 140u 0 145u {dvdd})
+* dvdd: up from 5 us to 15 us, down from 70 us to 75 us, up again from 130 us to 135 us
+vdvdd dvdd 0 pwl(0 0 5u 0 15u {dvdd} 70u {dvdd} 75u 0 130u 0 135u {dvdd})
 
 * reference and bias current, each through 1 kOhm
 vref_src vref_src 0 0.5
@@ -19,7 +19,7 @@ rbias ibias_src ibias 1k
 vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 xclk clk_drv clk_src dvdd 0 sg13g2_buf_1
 rclk clk_drv clk 1k
-ven en_src 0 pwl(0 0 20u 0 20.005u {dvdd} 87u {dvdd} 87.005u 0 150u 0 150.005u {dvdd})
+ven en_src 0 pwl(0 0 20u 0 20.005u {dvdd} 77u {dvdd} 77.005u 0 140u 0 140.005u {dvdd})
 xen en_drv en_src dvdd 0 sg13g2_buf_1
 ren en_drv en 1k
 rtrim2 dvdd trim2 1k
@@ -41,7 +41,7 @@ xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 set num_threads=1
 save v(vin) v(vout) v(pgood) v(dvdd) v(en) i(vin) v(xcore.xloop.env) v(xcore.xloop.ben)
 + v(xcore.xloop.runv) v(xcore.xloop.bad)
-tran 20n 230u
+tran 20n 195u
 let nominal = v(dvdd)[length(v(dvdd)) - 1]
 let half = 0.5*nominal
 let pgood_mid = v(pgood) - half
@@ -49,9 +49,9 @@ let en_mid = v(en) - half
 
 * first wake, after dvdd came up with EN low
 meas tran t_en when en_mid=0 rise=1
-meas tran t_pgood when pgood_mid=0 rise=1 from=20u to=80u
-meas tran v_final avg v(vout) from=75u to=80u
-meas tran v_peak max v(vout) from=20u to=80u
+meas tran t_pgood when pgood_mid=0 rise=1 from=20u to=70u
+meas tran v_final avg v(vout) from=65u to=70u
+meas tran v_peak max v(vout) from=20u to=70u
 meas tran v_at_pgood find v(vout) at=t_pgood
 let wake = (t_pgood - t_en)*1e6
 let overshoot = (v_peak - v_final)/v_final*100
@@ -68,26 +68,26 @@ let pgood_from = t_dvdd_half + 1u
 meas tran pgood_falling find v(pgood) at=$&pgood_from
 meas tran dvdd_falling find v(dvdd) at=$&pgood_from
 let pgood_excess = (v(pgood) - 0.5*v(dvdd))*(v(dvdd) gt half) - 10m
-meas tran pgood_off_max max pgood_excess from=$&pgood_from to=150u
+meas tran pgood_off_max max pgood_excess from=$&pgood_from to=140u
 let pgood_off_ok = (pgood_falling lt 0.5*dvdd_falling) and (pgood_off_max lt 0)
 echo "pgood_off_ok = $&pgood_off_ok"
 
 * safe state with dvdd absent, 45 us after it fell
-meas tran env_off find v(xcore.xloop.env) at=130u
-meas tran ben_off find v(xcore.xloop.ben) at=130u
-meas tran run_off find v(xcore.xloop.runv) at=130u
-meas tran bad_off find v(xcore.xloop.bad) at=130u
-meas tran vin_level find v(vin) at=130u
+meas tran env_off find v(xcore.xloop.env) at=120u
+meas tran ben_off find v(xcore.xloop.ben) at=120u
+meas tran run_off find v(xcore.xloop.runv) at=120u
+meas tran bad_off find v(xcore.xloop.bad) at=120u
+meas tran vin_level find v(vin) at=120u
 let low = 0.1*vin_level
 let safe_ok = (env_off lt low) and (ben_off lt low) and (run_off lt low) and (bad_off gt vin_level - low)
 echo "safe_ok = $&safe_ok"
-meas tran v_off find v(vout) at=130u
+meas tran v_off find v(vout) at=120u
 let vout_off_mv = v_off*1e3
 echo "vout_off_mv = $&vout_off_mv"
 
 * vin current with dvdd absent, before its first ramp and after the run
 meas tran supply_start avg i(vin) from=1u to=5u
-meas tran supply_after avg i(vin) from=130u to=140u
+meas tran supply_after avg i(vin) from=120u to=130u
 let absent_start = -supply_start*1e6
 let absent_after = -supply_after*1e6
 echo "dvdd_absent_ua = $&absent_start"
@@ -95,9 +95,9 @@ echo "dvdd_absent_ua = $&absent_after"
 
 * second wake, after dvdd and the clock came back with EN low
 meas tran t_en_again when en_mid=0 rise=2
-meas tran t_pgood_again when pgood_mid=0 rise=1 from=150u to=230u
-meas tran v_final_again avg v(vout) from=225u to=230u
-meas tran v_peak_again max v(vout) from=150u to=230u
+meas tran t_pgood_again when pgood_mid=0 rise=1 from=140u to=195u
+meas tran v_final_again avg v(vout) from=190u to=195u
+meas tran v_peak_again max v(vout) from=140u to=195u
 meas tran v_at_pgood_again find v(vout) at=t_pgood_again
 let wake = (t_pgood_again - t_en_again)*1e6
 let overshoot = (v_peak_again - v_final_again)/v_final_again*100

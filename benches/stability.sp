@@ -16,13 +16,20 @@ iinj 0 fbi dc 0 ac {iinj}
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
-* steps stay at 20 ns or less, because the extracted core stalls at a pnpMPA just after the
-* bias is enabled when they reach 50 ns
-tran 0.2u 40u 0 20n
+tran 0.2u 40u
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp
 source settled.sp
+
+* one search first, so that a failed one is not repeated by each ac run
+op
+if length(v(vout)) = 1
+  echo "operating point found from the settled state"
+else
+  echo "stability: no operating point from the settled state"
+  quit
+end
 alterparam vinj=1
 alterparam iinj=0
 reset
