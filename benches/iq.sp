@@ -9,7 +9,7 @@ ren en_src en 1k
 
 .control
 save i(vin) v(vout)
-tran 0.1u 80u
+tran 20n 80u
 meas tran supply avg i(vin) from=70u to=80u
 let iq = -supply*1e6
 echo "iq_ua = $&iq"

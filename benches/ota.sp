@@ -36,7 +36,7 @@ rcsc vin csc 200k
 
 .control
 * settle the loop in a transient, then reload the circuit with that state as its first guess
-tran 0.2u 50u 0 20n
+tran 0.2u 50u 49.6u 20n
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp

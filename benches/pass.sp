@@ -22,7 +22,7 @@ xpass_div vin 0 gate_div vout_forced fb_div pgfb_div run_off ben_div benb_div se
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
-tran 0.2u 50u 0 50n
+tran 0.2u 50u 49.6u 50n
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp

@@ -16,7 +16,7 @@ iinj 0 fbi dc 0 ac {iinj}
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
-tran 0.2u 40u
+tran 0.2u 40u 39.6u 0.2u
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp

@@ -45,7 +45,7 @@ ren en_src en 1k
 
 .control
 save v(en) v(pgood) v(dvdd) v(vout)
-tran 0.1u 65u
+tran 20n 65u
 let en_mid = v(en) - 0.5*v(dvdd)
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_en when en_mid=0 rise=1

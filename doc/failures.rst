@@ -128,7 +128,9 @@ detector and in the generator, at moments that moved with the step limit and the
 tolerance. Raising the charge tolerance per bench moved the stall elsewhere. A gmin of 1e-13
 with the default charge tolerance, gear integration and a trtol of 1 ends them in every bench.
 The accuracy bench still repeats a stalled run with a smaller step limit before the sample
-fails.
+fails. The benches with the sequencer keep a step limit of 20 ns: with 0.1 us the wake bench
+stalled at ss_cold and 1 mA at a generator pnpMPA 28.9 us into the run, and the EN-pulse bench at
+ss_hot at the detector's bias line just after EN fell in the soft start.
 
 Kick of VOUT when EN falls in the soft start
 --------------------------------------------
