@@ -47,7 +47,7 @@ Findings on the plan
        Bench pgcomp, row ``pgcomp_offset``: the mean less and plus three sigma span -1.14 to +1.62 mV over 20 mismatch samples at tt,
        and row ``pgcomp_offset_hot`` -1.24 to +1.62 mV at ff_hot. Bench wake_trim, rows ``wake_trim_*``, wakes at codes 0 and 7 with a DC
        offset between FBO and FBI that the trim search answers with those codes (-21.2 mV for code 0, +14.2 mV for code 7):
-       38.5 to 42.5 us, overshoot at most 0.34%, PGOOD error at most 0.011%, at the four corners and 0 and 2 mA.
+       38.5 to 42.5 us, overshoot at most 0.34%, PGOOD error at most 0.010%, at the four corners and 0 and 2 mA.
    * - R4
      - VIN arriving while EN is high skips the soft start and VOUT follows VIN.
      - serious
@@ -66,7 +66,7 @@ Findings on the plan
      - Shifter safe state: bench ls, row ``ls_safe``. Bench dvdd, rows ``dvdd_*``: DVDD ramped
        with EN low and then EN raised, DVDD removed while regulating and returned for a second
        wake. PGOOD falls with DVDD, the shifters rest in their safe state, the current from VIN
-       with DVDD absent is at most 4.2 nA, and the second wake takes 38.5 to 42.5 us. Bench
+       with DVDD absent is at most 15.5 nA, and the second wake takes 38.5 to 42.5 us. Bench
        clkstop, rows ``clkstop_*``: with the clock stopped in GOOD a droop clears PGOOD within
        2.7 to 3.5 ns. The logic bench from forced register states and a DVDD ramp with EN high
        wait for the sequencer's own benches.
@@ -96,7 +96,7 @@ Findings on the plan
      - The clamp's pull-up is a 1 um by 2 um PMOS, weaker than the discharge, now 5 kOhm (see the design failures for the soft start).
      - Bench shutdown prints ``kick_mv``. Bench en_pulse, rows ``en_pulse_*``: EN low for 2 us
        in the soft start and while regulating. Measured: kick at most 2.5 mV, overshoot at most
-       0.30%, PGOOD cleared while EN is low and never early (error at most 0.0011%).
+       0.30%, PGOOD cleared while EN is low and never early (error at most 0.0012%).
 
 Cases from the second reading
 -----------------------------
@@ -171,8 +171,8 @@ Findings on the first cut
        54.5 us at the slowest corner, so the settling count set the margin.
      - minor
      - The count is sized from the slowest settling into 1% of the final value, measured from RUN:
-       10.0 to 17.6 us over the corners, 0 to 2 mA, trim codes 0 and 7 and mismatch samples. A count
-       of 28 cycles leaves at least 5 us between that moment and PGOOD.
+       10.7 to 19.2 us over the corners, 0 to 2 mA, five mismatch samples and the shifters' worst
+       crossing. A count of 28 cycles leaves at least 5 us between that moment and PGOOD.
      - Bench wake, rows ``wake_time``, ``wake_count_margin`` (at least 5 us, every corner and
        load) and ``wake_count_margin_spread`` (five mismatch samples at ss_hot and 2 mA, the
        slowest case). Measured: wake 38.5 to 42.5 us, margin 10.6 us at least over the corners
@@ -215,7 +215,7 @@ Findings on the first cut
      - The detector's DVDD-absent node, buffered as DVDD_LOW, drives the EN shifter's FORCE, so
        ENV is held low while DVDD is absent.
      - Bench dvdd, rows ``dvdd_shutdown`` and ``dvdd_safe``, at every corner. Measured: at most
-       4.2 nA from VIN with DVDD removed after a run, and the shifters in their safe state.
+       15.5 nA from VIN with DVDD removed after a run (ff_hot), and the shifters in their safe state.
    * - C6
      - Spreads that CI did not sample. Over 20 mismatch samples at ff_hot the detector drew up
        to 2.27 uA at mean plus three sigma against 2 uA, the comparator's rising trip reached

@@ -100,7 +100,7 @@ Wake-up set by the settling count
 PGOOD rose 53.5 us after EN at tt, 25 us after VOUT was within 1%, because the count of 40
 cycles had been chosen before any settling was measured. The wake bench now prints the
 settling time from RUN and the margin to PGOOD, and the count is 28 cycles, which leaves at
-least 9.8 us over the corners, loads, trim codes and mismatch samples.
+least 9.8 us over the corners, loads and mismatch samples.
 
 Droop on a fast load step
 -------------------------
@@ -145,7 +145,7 @@ Shutdown current read too early after DVDD falls
 ------------------------------------------------
 
 The dvdd bench read 1.18 uA from VIN at ss_hot with DVDD absent, against 1 uA, in a window 15 to
-25 us after DVDD fell. The current was still falling then, and reads 4.2 nA at most 45 to 55 us
+25 us after DVDD fell. The current was still falling then, and reads 4.2 nA 45 to 55 us
 after DVDD fell. The bench now holds DVDD off for 55 us and reads it in that later window.
 
 Safe state of the EN shifter
