@@ -6,9 +6,9 @@ was read again in the same way. Each finding below names the case that fails, it
 fix that the design carries and the run that covers it. Figures come from ``signoff run
 signoff/matlo.toml``, each with its bench. The benches simulate the extracted layout of
 matlo_ea (the OTA, the generator and Cc) and the schematic netlists of every other block, so a
-figure of a bench that holds matlo_ea (noise, psrr, stability, wake, iq, shutdown, system,
-loadstep, accuracy and the supply benches) comes from the extracted core, and a block bench's
-figure from the schematic.
+figure of a bench that holds matlo_ea (accuracy, noise, psrr, stability, wake, iq, shutdown,
+system, loadstep, pass, pgtrip and the wake-up and supply benches) comes from the extracted core,
+and the figure of any other block bench from the schematic.
 
 Findings on the plan
 --------------------
