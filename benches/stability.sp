@@ -16,6 +16,8 @@ iinj 0 fbi dc 0 ac {iinj}
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
+* only the last 0.4 us is stored; the step limit is given because a start time would shrink the
+* default one to a fiftieth of the stored span
 tran 0.2u 40u 39.6u 0.2u
 set filetype=ascii
 write settle.raw
