@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := matlo_bias matlo_bbgen matlo_ota matlo_pass matlo_pgcomp matlo_vgood matlo_ls
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl layout layout-png test system crossings ramps clean
+.PHONY: all netlists schematics rtl layout layout-png test system crossings ramps plots clean
 all: netlists rtl layout
 
 schematics: $(CELLS:%=cells/%.sch)
@@ -78,3 +78,8 @@ ramps: all
 	@mkdir -p build/ramps
 	signoff sim signoff/matlo.toml vinramp --corner tt,ss_cold,ss_hot,ff_hot --at ramp=1e-3 --out build/ramps 2>&1 \
 	  | tee build/ramps.log
+
+# datasheet plots at tt, redrawn into doc/img with the plotting extra installed
+plots: all
+	python3 -m pip install -q ".[plots]"
+	python3 tools/plots.py

@@ -318,135 +318,151 @@ C {lab_pin.sym} 1240 2800 0 1 {name=l59_G lab=DVDD}
 C {lab_pin.sym} 1280 2770 0 0 {name=l59_S lab=VIN}
 C {lab_pin.sym} 1280 2800 0 0 {name=l59_B lab=VIN}
 T {long, a few nA with dvdd present} 1320 2740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=M26 model=sg13_hv_nmos spiceprefix=X w=0.5u l=2u m=1 ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=M26 model=sg13_hv_nmos spiceprefix=X w=0.15u l=20u m=1 ng=1}
 C {lab_pin.sym} 20 2970 0 0 {name=l60_D lab=X}
 C {lab_pin.sym} -20 3000 0 1 {name=l60_G lab=DVDD}
 C {lab_pin.sym} 20 3030 0 0 {name=l60_S lab=VSS}
 C {lab_pin.sym} 20 3000 0 0 {name=l60_B lab=VSS}
-T {trips near 0.6 V of dvdd} 60 2940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3000 0 0 {name=M27 model=sg13_hv_pmos spiceprefix=X w=0.3u l=20u m=1 ng=1}
-C {lab_pin.sym} 440 3030 0 0 {name=l61_D lab=X}
-C {lab_pin.sym} 400 3000 0 1 {name=l61_G lab=DOK}
+T {weak, so dvdd must pass 0.72 V before vin_ok rises} 60 2940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3000 0 0 {name=M24 model=sg13_hv_pmos spiceprefix=X w=0.3u l=20u m=1 ng=1}
+C {lab_pin.sym} 440 3030 0 0 {name=l61_D lab=K}
+C {lab_pin.sym} 400 3000 0 1 {name=l61_G lab=DVDD}
 C {lab_pin.sym} 440 2970 0 0 {name=l61_S lab=VIN}
 C {lab_pin.sym} 440 3000 0 0 {name=l61_B lab=VIN}
-T {keeper, weak against the pull-down} 480 2940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3000 0 0 {name=M28 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 2970 0 0 {name=l62_D lab=DOK}
-C {lab_pin.sym} 820 3000 0 1 {name=l62_G lab=X}
-C {lab_pin.sym} 860 3030 0 0 {name=l62_S lab=VSS}
-C {lab_pin.sym} 860 3000 0 0 {name=l62_B lab=VSS}
-T {minimum inverter} 900 2940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3000 0 0 {name=M29 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 1280 3030 0 0 {name=l63_D lab=DOK}
-C {lab_pin.sym} 1240 3000 0 1 {name=l63_G lab=X}
-C {lab_pin.sym} 1280 2970 0 0 {name=l63_S lab=VIN}
-C {lab_pin.sym} 1280 3000 0 0 {name=l63_B lab=VIN}
-T {minimum inverter} 1320 2940 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3200 0 0 {name=C15 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 0 3170 0 0 {name=l64_c0 lab=X}
-C {lab_pin.sym} 0 3230 0 0 {name=l64_c1 lab=VSS}
-T {wire load} 60 3140 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 420 3200 0 0 {name=C16 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 420 3170 0 0 {name=l65_c0 lab=DOK}
-C {lab_pin.sym} 420 3230 0 0 {name=l65_c1 lab=VSS}
-T {wire load} 480 3140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3200 0 0 {name=M30 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3170 0 0 {name=l66_D lab=DVDD_LOW}
-C {lab_pin.sym} 820 3200 0 1 {name=l66_G lab=DOK}
-C {lab_pin.sym} 860 3230 0 0 {name=l66_S lab=VSS}
-C {lab_pin.sym} 860 3200 0 0 {name=l66_B lab=VSS}
-T {drives the en shifter's force} 900 3140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3200 0 0 {name=M31 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 1280 3230 0 0 {name=l67_D lab=DVDD_LOW}
-C {lab_pin.sym} 1240 3200 0 1 {name=l67_G lab=DOK}
-C {lab_pin.sym} 1280 3170 0 0 {name=l67_S lab=VIN}
-C {lab_pin.sym} 1280 3200 0 0 {name=l67_B lab=VIN}
-T {drives the en shifter's force} 1320 3140 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3400 0 0 {name=C20 model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 0 3370 0 0 {name=l68_c0 lab=DVDD_LOW}
-C {lab_pin.sym} 0 3430 0 0 {name=l68_c1 lab=VSS}
-T {wire to the en shifter} 60 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3400 0 0 {name=M32 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 440 3370 0 0 {name=l69_D lab=BADB}
-C {lab_pin.sym} 400 3400 0 1 {name=l69_G lab=G2}
-C {lab_pin.sym} 440 3430 0 0 {name=l69_S lab=VSS}
-C {lab_pin.sym} 440 3400 0 0 {name=l69_B lab=VSS}
-T {nor3} 480 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3400 0 0 {name=M33 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3370 0 0 {name=l70_D lab=BADB}
-C {lab_pin.sym} 820 3400 0 1 {name=l70_G lab=ENB}
-C {lab_pin.sym} 860 3430 0 0 {name=l70_S lab=VSS}
-C {lab_pin.sym} 860 3400 0 0 {name=l70_B lab=VSS}
-T {nor3} 900 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3400 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+T {keeper current falls with dvdd like the pull-up's} 480 2940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3000 0 0 {name=M27 model=sg13_hv_pmos spiceprefix=X w=0.3u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 3030 0 0 {name=l62_D lab=X}
+C {lab_pin.sym} 820 3000 0 1 {name=l62_G lab=DOK}
+C {lab_pin.sym} 860 2970 0 0 {name=l62_S lab=K}
+C {lab_pin.sym} 860 3000 0 0 {name=l62_B lab=VIN}
+T {keeper switch, about 50 mV of hysteresis} 900 2940 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 3000 0 0 {name=C21 model=cparasitic spiceprefix=X C=1f}
+C {lab_pin.sym} 1260 2970 0 0 {name=l63_c0 lab=K}
+C {lab_pin.sym} 1260 3030 0 0 {name=l63_c1 lab=VSS}
+T {wire load} 1320 2940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=M28 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 20 3170 0 0 {name=l64_D lab=DOK}
+C {lab_pin.sym} -20 3200 0 1 {name=l64_G lab=X}
+C {lab_pin.sym} 20 3230 0 0 {name=l64_S lab=VSS}
+C {lab_pin.sym} 20 3200 0 0 {name=l64_B lab=VSS}
+T {minimum inverter} 60 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3200 0 0 {name=M29 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 3230 0 0 {name=l65_D lab=DOK}
+C {lab_pin.sym} 400 3200 0 1 {name=l65_G lab=X}
+C {lab_pin.sym} 440 3170 0 0 {name=l65_S lab=VIN}
+C {lab_pin.sym} 440 3200 0 0 {name=l65_B lab=VIN}
+T {minimum inverter} 480 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 840 3200 0 0 {name=C15 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 840 3170 0 0 {name=l66_c0 lab=X}
+C {lab_pin.sym} 840 3230 0 0 {name=l66_c1 lab=VSS}
+T {wire load} 900 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 3200 0 0 {name=C16 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 1260 3170 0 0 {name=l67_c0 lab=DOK}
+C {lab_pin.sym} 1260 3230 0 0 {name=l67_c1 lab=VSS}
+T {wire load} 1320 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3400 0 0 {name=M30 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 20 3370 0 0 {name=l68_D lab=DVDD_LOW}
+C {lab_pin.sym} -20 3400 0 1 {name=l68_G lab=DOK}
+C {lab_pin.sym} 20 3430 0 0 {name=l68_S lab=VSS}
+C {lab_pin.sym} 20 3400 0 0 {name=l68_B lab=VSS}
+T {drives the en shifter's force} 60 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3400 0 0 {name=M31 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 3430 0 0 {name=l69_D lab=DVDD_LOW}
+C {lab_pin.sym} 400 3400 0 1 {name=l69_G lab=DOK}
+C {lab_pin.sym} 440 3370 0 0 {name=l69_S lab=VIN}
+C {lab_pin.sym} 440 3400 0 0 {name=l69_B lab=VIN}
+T {drives the en shifter's force} 480 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 840 3400 0 0 {name=C20 model=cparasitic spiceprefix=X C=3f}
+C {lab_pin.sym} 840 3370 0 0 {name=l70_c0 lab=DVDD_LOW}
+C {lab_pin.sym} 840 3430 0 0 {name=l70_c1 lab=VSS}
+T {wire to the en shifter} 900 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3400 0 0 {name=M32 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
 C {lab_pin.sym} 1280 3370 0 0 {name=l71_D lab=BADB}
-C {lab_pin.sym} 1240 3400 0 1 {name=l71_G lab=X}
+C {lab_pin.sym} 1240 3400 0 1 {name=l71_G lab=G2}
 C {lab_pin.sym} 1280 3430 0 0 {name=l71_S lab=VSS}
 C {lab_pin.sym} 1280 3400 0 0 {name=l71_B lab=VSS}
 T {nor3} 1320 3340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=M35 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 20 3630 0 0 {name=l72_D lab=N1}
-C {lab_pin.sym} -20 3600 0 1 {name=l72_G lab=G2}
-C {lab_pin.sym} 20 3570 0 0 {name=l72_S lab=VIN}
-C {lab_pin.sym} 20 3600 0 0 {name=l72_B lab=VIN}
-T {nor3, three in series} 60 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3600 0 0 {name=M36 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 440 3630 0 0 {name=l73_D lab=N2}
-C {lab_pin.sym} 400 3600 0 1 {name=l73_G lab=ENB}
-C {lab_pin.sym} 440 3570 0 0 {name=l73_S lab=N1}
-C {lab_pin.sym} 440 3600 0 0 {name=l73_B lab=VIN}
-T {nor3, three in series} 480 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3600 0 0 {name=M37 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3630 0 0 {name=l74_D lab=BADB}
-C {lab_pin.sym} 820 3600 0 1 {name=l74_G lab=X}
-C {lab_pin.sym} 860 3570 0 0 {name=l74_S lab=N2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=M33 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 20 3570 0 0 {name=l72_D lab=BADB}
+C {lab_pin.sym} -20 3600 0 1 {name=l72_G lab=ENB}
+C {lab_pin.sym} 20 3630 0 0 {name=l72_S lab=VSS}
+C {lab_pin.sym} 20 3600 0 0 {name=l72_B lab=VSS}
+T {nor3} 60 3540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3600 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 3570 0 0 {name=l73_D lab=BADB}
+C {lab_pin.sym} 400 3600 0 1 {name=l73_G lab=X}
+C {lab_pin.sym} 440 3630 0 0 {name=l73_S lab=VSS}
+C {lab_pin.sym} 440 3600 0 0 {name=l73_B lab=VSS}
+T {nor3} 480 3540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3600 0 0 {name=M35 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 3630 0 0 {name=l74_D lab=N1}
+C {lab_pin.sym} 820 3600 0 1 {name=l74_G lab=G2}
+C {lab_pin.sym} 860 3570 0 0 {name=l74_S lab=VIN}
 C {lab_pin.sym} 860 3600 0 0 {name=l74_B lab=VIN}
 T {nor3, three in series} 900 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 3600 0 0 {name=C18 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 1260 3570 0 0 {name=l75_c0 lab=N1}
-C {lab_pin.sym} 1260 3630 0 0 {name=l75_c1 lab=VSS}
-T {wire load} 1320 3540 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3800 0 0 {name=C19 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 0 3770 0 0 {name=l76_c0 lab=N2}
-C {lab_pin.sym} 0 3830 0 0 {name=l76_c1 lab=VSS}
-T {wire load} 60 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3800 0 0 {name=M38 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 440 3770 0 0 {name=l77_D lab=BAD}
-C {lab_pin.sym} 400 3800 0 1 {name=l77_G lab=BADB}
-C {lab_pin.sym} 440 3830 0 0 {name=l77_S lab=VSS}
-C {lab_pin.sym} 440 3800 0 0 {name=l77_B lab=VSS}
-T {drives about 200 fF} 480 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3800 0 0 {name=M39 model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3830 0 0 {name=l78_D lab=BAD}
-C {lab_pin.sym} 820 3800 0 1 {name=l78_G lab=BADB}
-C {lab_pin.sym} 860 3770 0 0 {name=l78_S lab=VIN}
-C {lab_pin.sym} 860 3800 0 0 {name=l78_B lab=VIN}
-T {drives about 200 fF} 900 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 3800 0 0 {name=C17 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 1260 3770 0 0 {name=l79_c0 lab=BADB}
-C {lab_pin.sym} 1260 3830 0 0 {name=l79_c1 lab=VSS}
-T {wire load} 1320 3740 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4000 0 0 {name=M40 model=sg13_hv_nmos spiceprefix=X w=0.5u l=2u m=1 ng=1}
-C {lab_pin.sym} 20 3970 0 0 {name=l80_D lab=OKB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3600 0 0 {name=M36 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 1280 3630 0 0 {name=l75_D lab=N2}
+C {lab_pin.sym} 1240 3600 0 1 {name=l75_G lab=ENB}
+C {lab_pin.sym} 1280 3570 0 0 {name=l75_S lab=N1}
+C {lab_pin.sym} 1280 3600 0 0 {name=l75_B lab=VIN}
+T {nor3, three in series} 1320 3540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3800 0 0 {name=M37 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 20 3830 0 0 {name=l76_D lab=BADB}
+C {lab_pin.sym} -20 3800 0 1 {name=l76_G lab=X}
+C {lab_pin.sym} 20 3770 0 0 {name=l76_S lab=N2}
+C {lab_pin.sym} 20 3800 0 0 {name=l76_B lab=VIN}
+T {nor3, three in series} 60 3740 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 420 3800 0 0 {name=C18 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 420 3770 0 0 {name=l77_c0 lab=N1}
+C {lab_pin.sym} 420 3830 0 0 {name=l77_c1 lab=VSS}
+T {wire load} 480 3740 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 840 3800 0 0 {name=C19 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 840 3770 0 0 {name=l78_c0 lab=N2}
+C {lab_pin.sym} 840 3830 0 0 {name=l78_c1 lab=VSS}
+T {wire load} 900 3740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3800 0 0 {name=M38 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 1280 3770 0 0 {name=l79_D lab=BAD}
+C {lab_pin.sym} 1240 3800 0 1 {name=l79_G lab=BADB}
+C {lab_pin.sym} 1280 3830 0 0 {name=l79_S lab=VSS}
+C {lab_pin.sym} 1280 3800 0 0 {name=l79_B lab=VSS}
+T {drives about 200 fF} 1320 3740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=M39 model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 20 4030 0 0 {name=l80_D lab=BAD}
 C {lab_pin.sym} -20 4000 0 1 {name=l80_G lab=BADB}
-C {lab_pin.sym} 20 4030 0 0 {name=l80_S lab=VSS}
-C {lab_pin.sym} 20 4000 0 0 {name=l80_B lab=VSS}
-T {weak, so a partial badb at low vin reads low} 60 3940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 4000 0 0 {name=M41 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 440 4030 0 0 {name=l81_D lab=OKB}
-C {lab_pin.sym} 400 4000 0 1 {name=l81_G lab=BADB}
-C {lab_pin.sym} 440 3970 0 0 {name=l81_S lab=DVDD}
-C {lab_pin.sym} 440 4000 0 0 {name=l81_B lab=DVDD}
-T {strong, so a partial badb at low vin reads low} 480 3940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 4000 0 0 {name=M42 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 860 3970 0 0 {name=l82_D lab=VIN_OK}
-C {lab_pin.sym} 820 4000 0 1 {name=l82_G lab=OKB}
+C {lab_pin.sym} 20 3970 0 0 {name=l80_S lab=VIN}
+C {lab_pin.sym} 20 4000 0 0 {name=l80_B lab=VIN}
+T {drives about 200 fF} 60 3940 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 420 4000 0 0 {name=C17 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 420 3970 0 0 {name=l81_c0 lab=BADB}
+C {lab_pin.sym} 420 4030 0 0 {name=l81_c1 lab=VSS}
+T {wire load} 480 3940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4000 0 0 {name=M40 model=sg13_hv_nmos spiceprefix=X w=0.5u l=2u m=1 ng=1}
+C {lab_pin.sym} 860 3970 0 0 {name=l82_D lab=OKB}
+C {lab_pin.sym} 820 4000 0 1 {name=l82_G lab=BADB}
 C {lab_pin.sym} 860 4030 0 0 {name=l82_S lab=VSS}
 C {lab_pin.sym} 860 4000 0 0 {name=l82_B lab=VSS}
-T {drives one stdcell input} 900 3940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4000 0 0 {name=M43 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
-C {lab_pin.sym} 1280 4030 0 0 {name=l83_D lab=VIN_OK}
-C {lab_pin.sym} 1240 4000 0 1 {name=l83_G lab=OKB}
+T {weak, so a partial badb at low vin reads low} 900 3940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4000 0 0 {name=M41 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 1280 4030 0 0 {name=l83_D lab=OKB}
+C {lab_pin.sym} 1240 4000 0 1 {name=l83_G lab=BADB}
 C {lab_pin.sym} 1280 3970 0 0 {name=l83_S lab=DVDD}
 C {lab_pin.sym} 1280 4000 0 0 {name=l83_B lab=DVDD}
-T {drives one stdcell input} 1320 3940 0 0 0.18 0.18 {}
+T {strong, so a partial badb at low vin reads low} 1320 3940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4200 0 0 {name=M42 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 20 4170 0 0 {name=l84_D lab=VIN_OK}
+C {lab_pin.sym} -20 4200 0 1 {name=l84_G lab=OKB}
+C {lab_pin.sym} 20 4230 0 0 {name=l84_S lab=VSS}
+C {lab_pin.sym} 20 4200 0 0 {name=l84_B lab=VSS}
+T {drives one stdcell input} 60 4140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 4200 0 0 {name=M43 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 440 4230 0 0 {name=l85_D lab=VIN_OK}
+C {lab_pin.sym} 400 4200 0 1 {name=l85_G lab=OKB}
+C {lab_pin.sym} 440 4170 0 0 {name=l85_S lab=DVDD}
+C {lab_pin.sym} 440 4200 0 0 {name=l85_B lab=DVDD}
+T {drives one stdcell input} 480 4140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4200 0 0 {name=M48 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u m=1 ng=1}
+C {lab_pin.sym} 860 4170 0 0 {name=l86_D lab=VIN_OK}
+C {lab_pin.sym} 820 4200 0 1 {name=l86_G lab=X}
+C {lab_pin.sym} 860 4230 0 0 {name=l86_S lab=VSS}
+C {lab_pin.sym} 860 4200 0 0 {name=l86_B lab=VSS}
+T {holds vin_ok low from vin until dvdd passes its release, where the dvdd stage is too weak} 900 4140 0 0 0.18 0.18 {}

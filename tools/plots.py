@@ -20,6 +20,7 @@ RUNS = {
     "noise": ("iload=1e-3", "tt_iload_0.001", "setplot noise1\nwrdata noise.txt onoise_spectrum"),
     "stability": ("iload=1e-3", "tt_iload_0.001", "wrdata loop.txt gain_db phase"),
     "loadstep": (None, "tt", "wrdata loadstep.txt v(vout) v(pg_cmp)"),
+    "psrr": ("iload=1e-3", "tt_iload_0.001", "ac dec 20 10 1meg\nlet rejection_db = -vdb(vout)\nwrdata psrr.txt rejection_db"),
 }
 
 
@@ -88,6 +89,14 @@ def main():
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "loadstep_tt.png", dpi=90)
+
+    frequency, values = columns(runs["psrr"] / "psrr.txt")
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.semilogx(frequency, values[:, 0])
+    axis.set(xlabel="frequency (Hz)", ylabel="dB", title="PSRR from VIN at 1 mA, tt, extracted core (bench psrr)")
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(OUT / "psrr_tt.png", dpi=90)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,66 @@
+matlo: DVDD ramped up with EN already high, then a wake with the sequencer acting
+
+.include $ROOT/benches/include/core.inc
+.include $ROOT/spice/matlo_seqd.spice
+.include sg13g2_stdcell.spice
+vin vin 0 {vdd}
+
+* dvdd: up from 5 us to 15 us
+vdvdd dvdd 0 pwl(0 0 5u 0 15u {dvdd})
+
+* reference and bias current, each through 1 kOhm
+vref_src vref_src 0 0.5
+rref vref_src vref 1k
+iref 0 ibias_src 5u
+rbias_par ibias_src 0 10meg
+rbias ibias_src ibias 1k
+
+* clock and en from drivers on dvdd, en tied high at the driver's input
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+xclk clk_drv clk_src dvdd 0 sg13g2_buf_1
+rclk clk_drv clk 1k
+xen en_drv dvdd dvdd 0 sg13g2_buf_1
+ren en_drv en 1k
+rtrim2 dvdd trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* The bridges switch at half of the nominal dvdd and the sequencer's state does not follow dvdd,
+* so this bench shows the analog side of the power-up reset: VIN_OK stays low until dvdd has
+* passed the level at which the cells work. The logic side is the Icarus reset test.
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
++ matlo_seqd
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok
++ matlo_core
+xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
+.include $ROOT/benches/include/load.inc
+
+.control
+set num_threads=1
+save v(vout) v(pgood) v(dvdd) v(vin_ok)
+tran 20n 75u
+let nominal = v(dvdd)[length(v(dvdd)) - 1]
+let pgood_mid = v(pgood) - 0.5*nominal
+
+* dvdd at which vin_ok first reads high to cells on the present dvdd
+let ok_level = v(vin_ok) - 0.5*v(dvdd) - 10m
+meas tran t_ok when ok_level=0 rise=1 from=5u
+meas tran dvdd_ok find v(dvdd) at=t_ok
+let dvdd_at_ok = dvdd_ok
+echo "dvdd_at_ok_v = $&dvdd_at_ok"
+
+* wake from dvdd entering its range, 90% of its level
+let range_level = 0.9*nominal
+meas tran t_range when v(dvdd)=$&range_level rise=1
+meas tran t_pgood when pgood_mid=0 rise=1 from=5u
+meas tran v_final avg v(vout) from=70u to=75u
+meas tran v_peak max v(vout) from=5u to=75u
+meas tran v_at_pgood find v(vout) at=t_pgood
+let wake = (t_pgood - t_range)*1e6
+let overshoot = (v_peak - v_final)/v_final*100
+let pgood_error = (v_at_pgood - v_final)/v_final*100
+echo "wake_us = $&wake"
+echo "overshoot_pct = $&overshoot"
+echo "pgood_err_pct = $&pgood_error"
+.endc
+.end
