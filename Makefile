@@ -78,3 +78,16 @@ ramps: all
 	@mkdir -p build/ramps
 	signoff sim signoff/matlo.toml vinramp --corner tt,ss_cold,ss_hot,ff_hot --at ramp=1e-3 --out build/ramps 2>&1 \
 	  | tee build/ramps.log
+
+# sequencer through the stock OpenROAD flow, about a minute on two cores
+FLOW_GDS := build/flow/results/ihp-sg13g2/matlo_seq/base/6_final.gds
+.PHONY: flow flow-png
+flow:
+	flow/run.sh
+
+$(FLOW_GDS):
+	flow/run.sh
+
+# redrawn by hand like the core's picture, since it is committed
+flow-png: $(FLOW_GDS)
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd out=doc/img/matlo_seq_layout.png -rd size=600x600
