@@ -1,8 +1,9 @@
-# run as: klayout -zz -r tools/layout_png.py -rd gds=LAYOUT.gds -rd out=PICTURE.png
+# run as: klayout -zz -r tools/layout_png.py -rd gds=LAYOUT.gds -rd out=PICTURE.png [-rd size=WIDTHxHEIGHT]
 import os
 
 import pya
 
+width, height = (int(side) for side in globals().get("size", "800x1100").split("x"))
 layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 view = pya.LayoutView()
@@ -24,4 +25,4 @@ while not item.at_end():
     item.next()
 
 view.zoom_fit()
-view.save_image_with_options(out, 800, 1100, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(out, width, height, 0, 0, 0, pya.DBox(), False)
