@@ -5,8 +5,8 @@ matlo: DVDD ramped up with EN already high, then a wake with the sequencer actin
 .include sg13g2_stdcell.spice
 vin vin 0 {vdd}
 
-* dvdd: up from 5 us to 15 us
-vdvdd dvdd 0 pwl(0 0 5u 0 15u {dvdd})
+* dvdd: up from 1 us to 6 us
+vdvdd dvdd 0 pwl(0 0 1u 0 6u {dvdd})
 
 * reference and bias current, each through 1 kOhm
 vref_src vref_src 0 0.5
@@ -38,13 +38,13 @@ xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vout) v(pgood) v(dvdd) v(vin_ok)
-tran 20n 75u
+tran 20n 64u
 let nominal = v(dvdd)[length(v(dvdd)) - 1]
 let pgood_mid = v(pgood) - 0.5*nominal
 
 * dvdd at which vin_ok first reads high to cells on the present dvdd
 let ok_level = v(vin_ok) - 0.5*v(dvdd) - 10m
-meas tran t_ok when ok_level=0 rise=1 from=5u
+meas tran t_ok when ok_level=0 rise=1 from=1u
 meas tran dvdd_ok find v(dvdd) at=t_ok
 let dvdd_at_ok = dvdd_ok
 echo "dvdd_at_ok_v = $&dvdd_at_ok"
@@ -52,9 +52,9 @@ echo "dvdd_at_ok_v = $&dvdd_at_ok"
 * wake from dvdd entering its range, 90% of its level
 let range_level = 0.9*nominal
 meas tran t_range when v(dvdd)=$&range_level rise=1
-meas tran t_pgood when pgood_mid=0 rise=1 from=5u
-meas tran v_final avg v(vout) from=70u to=75u
-meas tran v_peak max v(vout) from=5u to=75u
+meas tran t_pgood when pgood_mid=0 rise=1 from=1u
+meas tran v_final avg v(vout) from=60u to=64u
+meas tran v_peak max v(vout) from=1u to=64u
 meas tran v_at_pgood find v(vout) at=t_pgood
 let wake = (t_pgood - t_range)*1e6
 let overshoot = (v_peak - v_final)/v_final*100
