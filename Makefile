@@ -78,3 +78,12 @@ ramps: all
 	@mkdir -p build/ramps
 	signoff sim signoff/matlo.toml vinramp --corner tt,ss_cold,ss_hot,ff_hot --at ramp=1e-3 --out build/ramps 2>&1 \
 	  | tee build/ramps.log
+
+# behavioural model: openvaf build, and its speed against the transistors outside CI
+.PHONY: model model-speed
+all: model
+model: build/model/matlo_ldo.osdi
+
+build/model/matlo_ldo.osdi: model/matlo_ldo.va
+	@mkdir -p build/model
+	openvaf $< -o $@
