@@ -87,3 +87,8 @@ model: build/model/matlo_ldo.osdi
 build/model/matlo_ldo.osdi: model/matlo_ldo.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# transistors and model timed on the load-step record at typical, written to build/model/speed.txt
+model-speed: all
+	signoff sim signoff/matlo.toml model --corner tt --at speed=1 --out build/model/speed
+	@cat build/model/speed.txt

@@ -17,6 +17,7 @@ PDK = "ihp-sg13g2"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = pathlib.Path("build/model/matlo_ldo.osdi")
+SPEED_REPORT = pathlib.Path("build/model/speed.txt")
 NGSPICE_SECONDS = 600
 
 REFERENCE_V = 0.5
@@ -482,18 +483,18 @@ def model_step_deck(header, parameters, vdd, loadstep_deck, stop=None):
                       model_body(parameters, vdd, 0, step_source(loadstep_deck)), control)
 
 
-def transistor_psrr_deck(root, header, netlist, psrr_deck, vdd, dvdd):
-    """The psrr bench's deck with the corner's models and cells included in place of core.inc."""
+def transistor_deck(root, header, netlist, bench_deck, vdd, dvdd):
+    """A bench's deck with the corner's models and cells included in place of core.inc."""
     core = re.compile(r"(?im)^\.include\s+\$ROOT/benches/include/core\.inc\s*$")
-    if not core.search(psrr_deck):
-        raise ModelError("the psrr bench no longer includes core.inc")
+    if not core.search(bench_deck):
+        raise ModelError("the bench no longer includes core.inc")
     includes = "\n".join(f'.include "{path}"' for path in (header, netlist, root / "spice/matlo_core.spice", STDCELLS))
-    text = core.sub(lambda _: includes, psrr_deck).replace("$ROOT", str(root))
+    text = core.sub(lambda _: includes, bench_deck).replace("$ROOT", str(root))
     text = text.replace(".control", ".control\nset num_threads=1", 1)
     supplies = f".param vdd={vdd:.6g}\n.param dvdd={dvdd:.6g}\n.param iload={LOAD_A:g}\n.end"
     text, ends = re.subn(r"(?im)^\.end\s*$", lambda _: supplies, text)
     if ends != 1:
-        raise ModelError("the psrr bench must end with exactly one .end")
+        raise ModelError("the bench must end with exactly one .end")
     return text
 
 
@@ -616,11 +617,31 @@ def model_droop(root, folder, header, parameters, vdd, stop="100u"):
 
 
 def transistor_psrr(root, folder, header, netlist, vdd, dvdd):
-    deck = transistor_psrr_deck(root, header, netlist, (root / "benches/psrr.sp").read_text(), vdd, dvdd)
+    deck = transistor_deck(root, header, netlist, (root / "benches/psrr.sp").read_text(), vdd, dvdd)
 
     # the psrr bench reloads its own deck by the name run.sp
     log, _ = simulate(folder / "transistors", "run.sp", deck)
     return parse_values(log, ("psrr_1k_db",))["psrr_1k_db"]
+
+
+def speed(root, folder, header, netlist, parameters, vdd, dvdd, report):
+    """Times the transistors and the model on the whole record of the loadstep bench."""
+    deck = transistor_deck(root, header, netlist, (root / "benches/loadstep.sp").read_text(), vdd, dvdd)
+    log, transistor_seconds = simulate(folder / "speed", "loadstep.sp", deck)
+    transistor_droop = parse_values(log, ("droop_mv",))["droop_mv"]
+    model_droop_mv, model_seconds = model_droop(root, folder / "speed", header, parameters, vdd, stop=None)
+    lines = [
+        f"load-step record of the loadstep bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, "
+        f"one ngspice thread each",
+        f"transistors: {transistor_seconds:.2f} s, droop {transistor_droop:.1f} mV",
+        f"model: {model_seconds:.2f} s, droop {model_droop_mv:.1f} mV",
+        f"transistor time over model time: {transistor_seconds / model_seconds:.1f}",
+    ]
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    print(f"speed_transistor_s = {transistor_seconds:.3f}")
+    print(f"speed_model_s = {model_seconds:.3f}")
+    print(f"speed_ratio = {transistor_seconds / model_seconds:.2f}")
 
 
 def environment_path(name):
@@ -654,6 +675,10 @@ def main():
     print(f"psrr_transistors_db = {transistors:.4f}")
     print(f"psrr_delta_db = {model - transistors:.4f}")
     print(f"droop_mv = {droop:.3f}")
+
+    # make model-speed asks for the timing through a parameter of the run
+    if os.environ.get("SIGNOFF_SPEED"):
+        speed(root, folder, header, netlist, parameters, vdd, dvdd, root / SPEED_REPORT)
     return 0
 
 

@@ -171,7 +171,7 @@ def test_rising_part():
 
 def test_transistor_deck():
     deck = "title\n.include $ROOT/benches/include/core.inc\nvin vin 0 dc {vdd} ac 1\n.control\nop\n.endc\n.end\n"
-    text = model.transistor_psrr_deck(pathlib.Path("/project"), "/run/header.spice", "/run/cells.spice", deck, 1.5, 1.08)
+    text = model.transistor_deck(pathlib.Path("/project"), "/run/header.spice", "/run/cells.spice", deck, 1.5, 1.08)
     assert '.include "/run/header.spice"' in text and '.include "/run/cells.spice"' in text
     assert "core.inc" not in text
     assert text.rstrip().endswith(".param vdd=1.5\n.param dvdd=1.08\n.param iload=0.001\n.end")
@@ -179,7 +179,7 @@ def test_transistor_deck():
 
 def test_transistor_deck_without_core():
     with pytest.raises(model.ModelError, match="core.inc"):
-        model.transistor_psrr_deck(pathlib.Path("/project"), "h", "n", "title\n.end\n", 1.8, 1.2)
+        model.transistor_deck(pathlib.Path("/project"), "h", "n", "title\n.end\n", 1.8, 1.2)
 
 
 def test_model_card_missing_parameter():
