@@ -1,9 +1,4 @@
-"""Behavioural model of the regulator, characterised from block simulations at the running corner.
-
-The pass stage and the error amplifier are simulated as transistors, the model's parameters are
-taken from those runs, and the model is then compared with the whole regulator on PSRR at 1 kHz
-and 1 mA. The model also runs the 0.1 to 1 mA load step of the loadstep bench.
-"""
+"""Verilog-A model of the regulator, characterised from block simulations at the running corner."""
 import math
 import os
 import pathlib
