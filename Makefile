@@ -96,3 +96,17 @@ $(FLOW_GDS):
 # redrawn by hand like the core's picture, since it is committed
 flow-png: $(FLOW_GDS)
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd out=doc/img/matlo_seq_layout.png -rd size=600x600
+
+# behavioural model: openvaf build, and its speed against the transistors outside CI
+.PHONY: model model-speed
+all: model
+model: build/model/matlo_ldo.osdi
+
+build/model/matlo_ldo.osdi: model/matlo_ldo.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# transistors and model timed on the load-step record at typical, written to build/model/speed.txt
+model-speed: all
+	signoff sim signoff/matlo.toml model --corner tt --at speed=1 --out build/model/speed
+	@cat build/model/speed.txt
