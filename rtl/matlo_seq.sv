@@ -25,6 +25,7 @@ module matlo_seq (
     logic [1:0] droop_sync;
     logic       droop_set_n;
     logic       good;
+    logic       good_set;
     logic       good_clr_n;
     logic       armed;
     logic [5:0] count;
@@ -99,20 +100,22 @@ module matlo_seq (
 
     // good flag
     // Lows of pg_cmp before the first good are part of the start-up ramp, so only
-    // droops after it restart the count.
+    // droops after it restart the count. armed sets on the same edge as good, because a
+    // droop within the next clock clears good before armed could sample it.
     assign good_clr_n = rst_n & pg_cmp;
+    assign good_set = ~droop & run & count_done & pg_ok;
 
     always_ff @(posedge clk or negedge good_clr_n)
         if (!good_clr_n)
             good <= 1'b0;
         else
-            good <= ~droop & (good | (run & count_done & pg_ok));
+            good <= good_set | (good & ~droop);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             armed <= 1'b0;
         else
-            armed <= armed | good;
+            armed <= armed | good_set;
 
     assign pgood = good & pg_cmp;
 
