@@ -120,10 +120,12 @@ module matlo_seq (
     assign pgood = good & pg_cmp;
 
     // trim decode
+    // The code is taken once, on the edge that enters BIAS, and held until reset, so a
+    // change of TRIM while running cannot move the target.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             sel <= '0;
-        else
+        else if (!bias_en)
             sel <= 8'b1 << trim;
 
 endmodule
