@@ -49,6 +49,17 @@ module matlo_analog (
         return -1.0;
     endfunction
 
+    // discharged, held by the clamp, slewing, then settling
+    function automatic real vout_next();
+        if (bias_en !== 1'b1 || !vin_ok)
+            return vout - vout * STEP_NS / DISCHARGE_NS;
+        if (run !== 1'b1 || !tap_valid)
+            return vout - vout * STEP_NS / DIVIDER_NS;
+        if (target_now - vout > slew * SETTLE_NS / 1000.0)
+            return vout + slew * STEP_NS / 1000.0;
+        return vout + (target_now - vout) * STEP_NS / SETTLE_NS;
+    endfunction
+
     function automatic real sensed();
         return vout - dip;
     endfunction
@@ -67,16 +78,8 @@ module matlo_analog (
 
             target_now = regulated(sel);
             tap_valid = target_now > 0.0;
-            if (frozen)
-                vout = vout;
-            else if (bias_en !== 1'b1 || !vin_ok)
-                vout = vout - vout * STEP_NS / DISCHARGE_NS;
-            else if (run !== 1'b1 || !tap_valid)
-                vout = vout - vout * STEP_NS / DIVIDER_NS;
-            else if (target_now - vout > slew * SETTLE_NS / 1000.0)
-                vout = vout + slew * STEP_NS / 1000.0;
-            else
-                vout = vout + (target_now - vout) * STEP_NS / SETTLE_NS;
+            if (!frozen)
+                vout = vout_next();
 
             if (bias_en !== 1'b1 || !vin_ok)
                 pg_cmp = 1'b0;

@@ -14,7 +14,6 @@ vvp -n "$out/matlo_seq_reset.vvp" > "$out/reset.log" 2>&1 || status=1
 cat "$out/bench.log" "$out/reset.log"
 
 # a missing figure fails the bench
-
 grep -q '^failures = [0-9][0-9]*$' "$out/bench.log" || status=1
 grep -q '^unknown_outputs = [0-9][0-9]*$' "$out/reset.log" || status=1
 exit $status
