@@ -19,6 +19,8 @@ TYPICAL = [
     ("fbb_nwp_hot", "tt temp=85"), ("fbb_nwt_hot", "tt temp=85"), ("fbb_nwc_hot", "tt temp=85"),
     ("ota_tail", "tt"), ("pass_gate", "tt"), ("divider_current", "tt"), ("pg_trip", "tt"),
     ("pgcomp_headroom", "tt"), ("noise_corners", "tt"), ("wake_count_margin", "tt"), ("droop_transistors", "tt"),
+    ("model_psrr", "tt"), ("droop", "tt"), ("logic_bench", "tt"), ("logic_reset", "tt"), ("flow_slack", "tt"),
+    ("flow_routing", "tt"),
 ]
 
 
@@ -56,6 +58,13 @@ def bench(spec):
 # subcircuits that hold matlo_ea, whose drawn layout is simulated from its extraction
 HOLDS_EA = {"matlo_ea", "matlo_core", "matlo_loop"}
 
+# command benches whose figures come from no transistor netlist alone
+OWN_VIEWS = {
+    "model": "model, against the extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed sequencer",
+}
+
 
 def deck_lines(path):
     lines = []
@@ -78,7 +87,7 @@ def views():
                      for words in deck_lines(ROOT / entry["deck"]) if words[0][0].lower() == "x"}
         else:
             names = set(entry.get("cell", []))
-        found[entry["name"]] = "extracted core" if names & HOLDS_EA else "schematic"
+        found[entry["name"]] = OWN_VIEWS.get(entry["name"], "extracted core" if names & HOLDS_EA else "schematic")
     return found
 
 
