@@ -68,8 +68,10 @@ Findings on the plan
        wake. PGOOD falls with DVDD, the shifters rest in their safe state, the current from VIN
        with DVDD absent is at most 15.5 nA, and the second wake takes 38.5 to 42.5 us. Bench
        clkstop, rows ``clkstop_*``: with the clock stopped in GOOD a droop clears PGOOD within
-       2.7 to 3.5 ns. The logic bench from forced register states and a DVDD ramp with EN high
-       wait for the sequencer's own benches.
+       2.7 to 3.5 ns. Bench logic, row ``logic_bench``: 64 random register states with the clock
+       stopped never give PGOOD with PG_CMP low. Row ``logic_reset``: a DVDD ramp with every
+       register unknown and VIN_OK held low, with EN low and with EN high, leaves no output
+       unknown. Bench dvdd_en (see C9) ramps DVDD with EN high on the transistors.
    * - R6
      - Without forward bias the comparator's tail keeps about 0.05 V at ss_cold and 1.5 V.
      - serious
@@ -124,7 +126,9 @@ Cases from the second reading
        asynchronously. The droop flop passes its own synchroniser and restarts the count.
      - Bench seq_smoke, row ``seq_smoke``, with a 200 ns droop. Measured: ``errors = 0`` and ``restart_ok = 1`` at the four corners. Bench clkstop,
        rows ``clkstop_droop`` and ``clkstop_pgood_delay``: with the clock stopped in GOOD, a droop clears PGOOD at once (2.7 to 3.5 ns from the comparator)
-       at the four corners. The same case in the logic bench waits for that bench.
+       at the four corners. Bench logic, row ``logic_bench``: droops of 100 to 800 ns in GOOD, and a
+       droop with the clock stopped, clear PGOOD with the comparator, and PGOOD returns only after a
+       new count (32.5 to 33.7 us after the comparator).
    * - S3
      - The level shifter's weakest case is slow transistors at -20 C with VIN at 2.0 V against
        DVDD at 1.08 V, where the latch is strongest against the pull-down.
@@ -207,7 +211,8 @@ Findings on the first cut
        the extracted core: 103 to 142 mV droop and 113 to 149 mV release over the four corners for
        0.1 to 1 mA and back, and 220 to 313 mV and 229 to 282 mV for 0 to 2 mA and back. PGOOD
        still drops on both steps at every corner, because any droop above 3% of 1.2 V (36 mV)
-       trips the comparator. That is left open, with the figures in the datasheet.
+       trips the comparator. That is left open, with the figures in the datasheet. Bench model,
+       stretch row ``droop``: 100.3 to 139.1 mV on the model over the four corners.
    * - C5
      - The EN shifter had no safe state. Its FORCE was tied to VSS, so with DVDD collapsed ENV
        stayed at VIN and the detector drew 1.24 to 1.73 uA from VIN with EN low.
@@ -241,3 +246,41 @@ Findings on the first cut
        in the divider. The long vgood bench still stopped in one of 20 mismatch samples at ff_hot
        (sample 9, as BAD fell at 14.6 ms), so its current is no longer sampled there. That stall
        is not mended and no row runs the long bench on mismatch samples.
+   * - C8
+     - A droop in the clock after PGOOD first rose did not restart the count. ``armed`` took the
+       good flag one clock late, so a comparator low between the edge that set the flag and the
+       next edge cleared the flag before ``armed`` saw it. PGOOD then returned 3.1 to 3.9 us after
+       the comparator, for droops 100 to 900 ns after the first PGOOD.
+     - serious
+     - ``armed`` sets on the same edge and condition as the good flag.
+     - Bench logic, row ``logic_bench``, droops of 150 ns starting 100, 300, 500, 700 and 900 ns
+       after the first PGOOD. Measured: PGOOD back 32.9 to 33.7 us after the comparator, each
+       after a new count of 28 cycles. The RTL before the repair fails 14 checks of the bench.
+       Bench seq_smoke at the four corners: ``restart_ok = 1``.
+   * - C9
+     - With EN high while DVDD ramped, VIN_OK rose to 0.6 V with DVDD near 0.6 V at ss_cold. Its
+       output stage on DVDD cannot hold it low while DVDD is below the NMOS threshold (a scratch
+       run at ss_cold gave 0.40 V on VIN_OK at 0.54 V of DVDD), and DC sweeps of the detector
+       released it at 0.58 to 0.81 V of DVDD over the corners and VIN. The sequencer's reset, EN
+       AND VIN_OK, can then stay high while its flops power up, and BIAS_EN, RUN and SEL start
+       unknown (10 of 11 output bits unknown in Icarus).
+     - minor
+     - The DVDD-absent node X of the VIN-good detector pulls VIN_OK low from VIN through a new
+       NMOS, and its pull-down was weakened to 0.15 um by 20 um with a keeper whose current falls
+       with DVDD, so VIN_OK is released only once DVDD has passed 0.72 to 0.95 V. A sg13g2_dfrbp_1
+       resets and captures from 0.5 V at ss_cold and fails at 0.4 V (scratch run of the cell
+       alone). The RTL needs no change.
+     - Bench vgood, project row ``vgood_dvdd_release`` (0.7 to 1.0 V): 0.729 V at ss_hot, 0.771 V at
+       ss_cold, 0.887 V at tt and 0.942 V at ff_hot. Bench dvdd_en, rows ``dvdd_en_*``: DVDD ramped
+       in 5 us with EN high at the four corners; VIN_OK reads high only with DVDD at its full level,
+       and the wake completes (row ``dvdd_en_wake_time``). Bench logic, row ``logic_reset``: a DVDD
+       ramp with every register unknown, VIN_OK held low and EN high leaves no output unknown.
+   * - C10
+     - TRIM was sampled every clock. A change while regulating moved SEL, and with it the target,
+       by up to 7% with PGOOD high. TRIM moving from 4 to 3 across a clock edge gave code 0 for
+       one cycle in the logic bench.
+     - minor
+     - The code is taken once, on the edge that enters BIAS, and held until reset.
+     - Bench logic, row ``logic_bench``: a TRIM change while running, its bits 2 to 6 ns apart
+       across a clock edge, leaves SEL, PGOOD and the model's VOUT unchanged for 20 us, and the
+       next wake takes the new code. Every code from 0 to 7 is woken in the same bench.

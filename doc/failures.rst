@@ -190,3 +190,49 @@ The pass bench found no operating point at ss_cold with VIN at 2.0 V, best-case 
 as the small-signal benches do, and the OTA bench does the same. The OTA bench simulates the
 schematic leaf cells, because extraction renames the tail's internal node that it probes.
 
+
+VIN_OK during a DVDD ramp with EN high
+--------------------------------------
+
+With EN high while DVDD ramped, VIN_OK rose to 0.6 V with DVDD near 0.6 V at ss_cold, so the
+sequencer's reset could end before its flops were working. The detector's output stage runs on
+DVDD and cannot hold VIN_OK low while DVDD is below the NMOS threshold, and the detector released
+VIN_OK at 0.58 to 0.81 V of DVDD. The DVDD-absent node now pulls VIN_OK low from VIN through its
+own NMOS. Its pull-down was weakened and given a keeper whose current falls with DVDD, so VIN_OK
+is released at 0.72 to 0.95 V over the corners, where the sequencer's flops work (from 0.5 V at
+ss_cold).
+
+Droop in the first clock after PGOOD
+------------------------------------
+
+In the logic bench a 150 ns droop that started 100 to 900 ns after PGOOD first rose did not
+restart the settling count, and PGOOD returned 3.1 to 3.9 us after the comparator. The ``armed``
+flag took the good flag one clock late, so the comparator cleared the good flag before ``armed``
+was set. ``armed`` now sets on the same edge and condition as the good flag, and PGOOD returns
+32.9 to 33.7 us after the comparator, after a new count.
+
+Trim code sampled while running
+-------------------------------
+
+The trim decoder loaded SEL on every clock. A TRIM change while regulating moved the target with
+PGOOD high, and a change across a clock edge gave another code for one cycle. SEL is now loaded
+on the edge that enters BIAS and held until reset.
+
+Operating point of the error amplifier's characterisation
+---------------------------------------------------------
+
+An operating point of the bias mirror and matlo_ea with the OTA output held at the pass gate's
+voltage failed. With the input 0.3 V below VREF, gmin and source stepping failed at the
+generator's pnpMPA, and with both inputs at VREF every node came out NaN after 64 s. The model
+bench now settles these blocks in a 40 us transient with the bias enabled at 2 us, reloads the
+last point as a ``.nodeset``, and sweeps the input outwards from the balanced point in both
+directions.
+
+Pass gate capacitances of the wrong sign
+----------------------------------------
+
+With the pass gate fed through 1 kOhm, the gate's RC phase times gm2 dominated the imaginary
+currents and gave Cgs = -20.6 pF and Cgd = +22.7 pF. With the gate held directly, gm2's own phase
+lag of about 28 ps still gave Cgd = -0.29 pF, which the model rejects. The capacitances are now
+taken from the current into the held gate while VIN or VOUT is driven, which gm2's phase does not
+enter: Cgs = 1.91 pF and Cgd = 0.21 pF at tt.
