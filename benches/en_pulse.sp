@@ -18,10 +18,13 @@ btimer 0 timer i = v(trigger) > 0.5 ? 1e-6 : 0
 ctimer timer 0 1p
 rtimer timer 0 1g
 
-* EN rises at 2 us, and is low for 2 us once the timer, at 1 V a microsecond, passes the delay
+* EN rises at 2 us, and is low for 2 us once the timer, at 1 V a microsecond, passes the delay.
+* A buffer on dvdd gives the switched level a real edge: the bare step stopped ngspice at the
+* vin-good detector's pnpMPA at tt as the detector was disabled.
 ven en_base 0 pwl(0 0 2u 0 2.005u {dvdd})
 ben en_src 0 v = (v(timer) > v(delay) + 0.001 && v(timer) < v(delay) + 2) ? 0 : v(en_base)
-ren en_src en 1k
+xen_drv en_drv en_src dvdd 0 sg13g2_buf_1
+ren en_drv en 1k
 
 .tran 20n 115u
 

@@ -11,7 +11,8 @@ The error amplifier matlo_ea (the OTA, the body-bias generator and Cc) is drawn,
 holds it simulates its extracted layout with every other block from its schematic (xschem leaf
 cells with estimated wire loads, and the hand-written levels above them). Such a figure is marked
 as from the extracted core. A block bench that holds no matlo_ea simulates the schematic alone.
-No figure comes from the model, which is not built yet.
+The behavioural model's figures are marked as from the model. The sequencer's checks run its RTL
+in Icarus, and its timing comes from its routed layout.
 
 Ports
 -----
@@ -64,7 +65,8 @@ Ports
      - DVDD
      - power good
 
-EN must be low while DVDD ramps.
+EN may be high while DVDD ramps, because VIN_OK is held low until DVDD has passed 0.72 to
+0.95 V, and the sequencer's reset lasts until then.
 
 Operation
 ---------
@@ -82,7 +84,10 @@ and discharge on, bias off) while VIN is below about 1.35 V or DVDD is absent, a
 output, on DVDD, joins EN in the sequencer's reset. The core carries eleven level shifters, ten
 for the sequencer's outputs and one for EN, which enables the detector. The detector's
 DVDD-absent node (DVDD_LOW) forces the EN shifter, so that the detector is disabled and draws no
-current while DVDD is absent.
+current while DVDD is absent. The same node pulls VIN_OK low from VIN, because VIN_OK's own
+output stage on DVDD cannot hold it low while DVDD is below the NMOS threshold. VIN_OK is
+released once DVDD has passed 0.72 to 0.95 V (bench vgood, row ``vgood_dvdd_release``), where
+the sequencer's flops work: a sg13g2_dfrbp_1 resets and captures from 0.5 V at ss_cold.
 
 Trim code c selects tap c of the divider and sets the target to 1.2 V times (1 + (c - 4)/100).
 The comparator reads one fixed tap, the code 1 node, at 97% of 1.2 V, whatever the code.
@@ -123,7 +128,10 @@ Blocks
    * - matlo_core
      - every analog block, eleven level shifters and the VIN-good detector
    * - matlo_seq
-     - sequencer in SystemVerilog, simulated in Icarus through d_cosim
+     - sequencer in SystemVerilog, simulated in Icarus through d_cosim, and placed and routed in
+       sg13g2_stdcell by the stock OpenROAD flow
+   * - matlo_ldo
+     - behavioural model of the regulator in Verilog-A, compiled by OpenVAF
 
 Results
 -------
@@ -762,6 +770,9 @@ figures are from ``signoff run signoff/matlo.toml``, except the 1 ms ramp:
      - ``make ramps``, outside CI
      - overshoot 0.19 to 0.28%, PGOOD 41 to 270 us before the ramp ends with VOUT within
        0.27% of its final value (``make ramps``, 2026-12-25)
+   * - DVDD ramped in 5 us with EN already high, 1 mA
+     - dvdd_en, ``dvdd_en_*``
+     - DVDD_EN_RESULT
    * - DVDD ramped with EN low, then EN raised; DVDD removed while regulating; DVDD and the clock
        returned
      - dvdd, ``dvdd_*``
@@ -781,8 +792,9 @@ figures are from ``signoff run signoff/matlo.toml``, except the 1 ms ramp:
      - wake, ``wake_worst_*``
      - 39.5 us, overshoot at most 0.24%
 
-A DVDD ramp with EN and VIN_OK already high is not run yet, because the sequencer does not reset
-in that case. The VIN-ramp bench starts its transient from every node at 0 V, because ngspice's
+The DVDD bench with EN high shows the analog side of the power-up reset. Its sequencer runs in
+Icarus through d_cosim, whose state does not follow DVDD, so the logic side is the reset test of
+the sequencer's own bench (see below). The VIN-ramp bench starts its transient from every node at 0 V, because ngspice's
 operating point search at VIN = 0 V fails at ss_cold on subnormal numbers (see the design
 review).
 
@@ -912,6 +924,64 @@ with 20 mismatch samples each. Figures of note:
      - 4.12
      - 6.87
 
+Behavioural model
+-----------------
+
+matlo_ldo (``model/matlo_ldo.va``, compiled by OpenVAF) is the regulator's loop in Verilog-A with
+the terminals VIN, VSS, VREF and VOUT and the internal nodes GATE and FB. The error amplifier
+drives GATE with a transconductance that saturates smoothly at the OTA's largest output currents,
+because OpenVAF is continuous-time only:
+
+- I(GATE) = Isource tanh(gm1 vd / Isource) for vd > 0, else Isink tanh(gm1 vd / Isink), where
+  vd = V(FB) - V(VREF) - vos.
+- The amplifier's output draws gout1 (V(GATE) - vgate0 - kvin (V(VIN) - vin0)) from GATE, with
+  cout1 from GATE to VSS, so its open-circuit output follows VIN by kvin.
+- Cc lies between VOUT and GATE.
+- The pass current is ispec ln²(1 + exp((Vsg - vth)/(2 nvt))) (1 + (Vsd - vsd0)/VA)
+  tanh(Vsd / 20 mV), with an Early voltage VA = early ((Isat + 1 nA)/iref)^early_slope, so its
+  transconductance and output resistance follow its current. cgs lies from GATE to VIN and cgd
+  from GATE to VOUT.
+- The divider at code 4 is rdiv (1 - beta) above FB and rdiv beta below it, and Cout lies from
+  VOUT to VSS.
+
+The model bench (``python3 -m matlo.model``) takes every parameter from block simulations of the
+transistors at the corner being run: the pass block's divider with the pass device off, a sweep
+and a small-signal run of the pass device at 1 mA plus the divider current, and the bias mirror
+with matlo_ea (extracted) with its output held at the pass gate's voltage, settled in a transient
+and then swept and driven in ac. It then runs the transistors' PSRR bench and the model's, both
+at 1 kHz and 1 mA, and the model's 0.1 to 1 mA load step in 1 us with the same NMOS mirror load as
+the transistor benches.
+
+MODEL_TABLE
+
+The model's PSRR lies within MODEL_DELTA of the transistors' at the four corners (row
+``model_psrr``, within 3 dB), and halving gm1 moves it by 6.1 dB, while kvin and gout1 barely
+enter at 1 kHz. The model droops MODEL_DROOP on the 0.1 to 1 mA step (stretch row ``droop``,
+at most 150 mV), against 103 to 142 mV on the transistors (bench loadstep). On the whole record
+of the loadstep bench at tt, the transistors took 111.1 s and the model 0.52 s, a ratio of 213
+(``make model-speed`` at 2026-12-25, one ngspice thread each; a recorded figure, not a gate). The
+model has no limit on how far GATE can swing and no inner poles of the OTA, and it is compared
+with the transistors only at 1 kHz and on that step.
+
+Sequencer
+---------
+
+The sequencer's self-checking testbench runs its RTL in Icarus around a SystemVerilog model of the
+analog side (VOUT slewing at 0.065 to 0.12 V/us after RUN and settling, a comparator at 97% of
+1.2 V that reads low while unbiased, and the VIN-good detector). Its cases are the wake order and
+timing, PGOOD never before both the count and the comparator, every trim code, droops shorter than
+a clock period in GOOD and just after the first PGOOD, a droop with the clock stopped, EN glitches,
+EN low and VIN_OK low in each state, a TRIM change while running, and 64 random register states
+with the clock stopped. The reset test ramps DVDD with every register unknown and VIN_OK held low,
+with EN low and with EN high, and fails on any unknown output from reset through a wake. Both run
+in the bench logic, rows ``logic_bench`` (LOGIC_CHECKS) and ``logic_reset``.
+
+The sequencer is placed and routed in sg13g2_stdcell by the stock OpenROAD flow (``make flow``),
+and each Liberty corner is timed on the routed layout with its extracted parasitics and a 5%
+derate. The constraints, flow settings and picture are in the sequencer's layout description.
+
+FLOW_TABLE
+
 Layout
 ------
 
@@ -931,11 +1001,9 @@ The plots are drawn by ``tools/plots.py`` from benches at tt on the extracted co
 .. image:: img/loop_tt.png
 .. image:: img/noise_tt.png
 .. image:: img/loadstep_tt.png
+.. image:: img/psrr_tt.png
 
 Open items
 ----------
 
-The Verilog-A model with its PSRR row and planted fault, the sequencer's self-checking bench,
-reset test, OpenROAD flow and planted fault, and the DVDD ramp with EN high are not built yet.
-The long vgood bench stopped in one of 20 mismatch samples at ff_hot in an earlier run, and no
-row samples it now. These are listed in ``signoff/pending``.
+OPEN_ITEMS

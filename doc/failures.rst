@@ -236,3 +236,13 @@ currents and gave Cgs = -20.6 pF and Cgd = +22.7 pF. With the gate held directly
 lag of about 28 ps still gave Cgd = -0.29 pF, which the model rejects. The capacitances are now
 taken from the current into the held gate while VIN or VOUT is driven, which gm2's phase does not
 enter: Cgs = 1.91 pF and Cgd = 0.21 pF at tt.
+
+Stall at the detector's PNP on an ideal EN step
+-----------------------------------------------
+
+After the DVDD-absent detector was changed, the EN-pulse bench stopped with a time step too small
+at the VIN-good detector's unit pnpMPA at tt and 0 mA, in both of its runs, at the moment EN fell
+and the detector was disabled. The bench switched EN with an ideal step through 1 kOhm. With the
+same circuit, a scratch run either of the detector's earlier pull-down or of its earlier keeper
+finished, so the stall is a numerical one at that edge. EN is now driven through a
+sg13g2_buf_1 on DVDD, as in the DVDD bench, which gives it a real edge, and both runs finish.

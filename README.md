@@ -74,8 +74,9 @@ The datasheet, with every corner, is doc/datasheet.rst.
 ## Use
 
 The project needs these tools: ngspice 45 with its XSPICE code models and the Icarus bridge
-`ivlng.so`, xschem, Icarus Verilog, Python 3.11 with pytest, the IHP SG13G2 kit under `PDK_ROOT`,
-and `signoff`, the sign-off command of this workplace. `signoff` judges what the project has
+`ivlng.so`, xschem, Icarus Verilog, OpenVAF, Magic, KLayout, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3.11 with pytest, the IHP SG13G2 kit under
+`PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff` judges what the project has
 built against the specification's limits, and only its last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that all that failed is on the list of open items, `signoff/pending`.
 
@@ -90,9 +91,12 @@ configuration in `signoff/`:
     make test
 
 `make crossings` runs the block benches at the crossings that the specification's ranges allow,
-and `make ramps` the 1 ms VIN ramp at every corner, both outside CI. `make layout` draws matlo_ea
-in Magic under build/layout/. `python3 tools/plots.py` redraws the datasheet's plots in doc/img/
-and needs matplotlib and NumPy.
+and `make ramps` the 1 ms VIN ramp at every corner, both outside CI. `make model-speed` times the
+transistors and the behavioural model on the load-step record at typical and writes both times
+and their ratio to build/model/speed.txt. `make layout` draws matlo_ea in Magic under
+build/layout/, and `make flow` takes the sequencer through the stock OpenROAD flow under
+build/flow/. `make plots` installs the project's plotting extra (matplotlib and NumPy, declared in
+`pyproject.toml`) and redraws the datasheet's plots in doc/img/.
 
 ## Layout of the project
 
@@ -102,12 +106,12 @@ and needs matplotlib and NumPy.
 | spice/ | hand-written levels: `matlo_ea` (OTA, generator and Cc), `matlo_core` (every analog block, eleven level shifters and the VIN-good detector), `matlo_seqd` (the sequencer in d_cosim) |
 | layout/ | the Magic script that draws matlo_ea, its cap_cmim helper and the extraction step |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice benches, one a row group of the sign-off configuration |
-| matlo/ | measurement code: the trim search and the accuracy bench, the operating-point guess, and the layout rule checks (LU.b and wide-line space) |
+| model/ | the behavioural model of the regulator in Verilog-A |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, script and timing |
+| benches/ | ngspice benches, one a row group of the sign-off configuration, and in `benches/logic/` the sequencer's Icarus testbench, its model of the analog side and its reset test |
+| matlo/ | measurement code: the trim search and the accuracy bench, the model's characteriser, the flow's report reader, the operating-point guess, and the layout rule checks (LU.b and wide-line space) |
 | tools/ | schematic placement from device lists, results tables, plots and the layout picture |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | datasheet, design review, design failures, layout description |
+| doc/ | datasheet, design review, design failures, layout descriptions of matlo_ea and of the sequencer |
 
-Open items are listed in `signoff/pending`, which CI prints. They include the Verilog-A model,
-the sequencer's logic bench, reset test and flow, the two planted faults that wait for them, and
-the DVDD ramp with EN high.
+Open items are listed in `signoff/pending`, which CI prints. OPEN_ITEMS
