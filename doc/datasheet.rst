@@ -772,7 +772,8 @@ figures are from ``signoff run signoff/matlo.toml``, except the 1 ms ramp:
        0.27% of its final value (``make ramps``, 2026-12-25)
    * - DVDD ramped in 5 us with EN already high, 1 mA
      - dvdd_en, ``dvdd_en_*``
-     - DVDD_EN_RESULT
+     - VIN_OK reads high only once DVDD has reached its level, wake 37.0 to 42.0 us from DVDD at
+       90%, no overshoot, PGOOD error at most 0.0052%
    * - DVDD ramped with EN low, then EN raised; DVDD removed while regulating; DVDD and the clock
        returned
      - dvdd, ``dvdd_*``
@@ -952,12 +953,136 @@ and then swept and driven in ac. It then runs the transistors' PSRR bench and th
 at 1 kHz and 1 mA, and the model's 0.1 to 1 mA load step in 1 us with the same NMOS mirror load as
 the transistor benches.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
 
-The model's PSRR lies within MODEL_DELTA of the transistors' at the four corners (row
+   * - Parameter
+     - Taken from
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gm1 (uS)
+     - OTA ac, both inputs at VREF
+     - 50.59
+     - 57.19
+     - 39.63
+     - 42.42
+   * - Isource, Isink (uA)
+     - OTA input swept to +-0.3 V
+     - 6.15, 6.58
+     - 6.14, 6.45
+     - 5.60, 5.90
+     - 5.87, 6.54
+   * - vos (uV)
+     - zero crossing of that sweep
+     - -4.0
+     - -3.9
+     - -9.1
+     - -5.0
+   * - gout1 (nS)
+     - OTA output driven
+     - 4.13
+     - 4.72
+     - 4.98
+     - 3.89
+   * - kvin
+     - VIN driven, OTA output held
+     - 1.008
+     - 0.992
+     - 0.963
+     - 1.009
+   * - cout1 (pF)
+     - OTA output capacitance less Cc
+     - 0.23
+     - 0.24
+     - 0.24
+     - 0.23
+   * - Cc (pF)
+     - VOUT driven into the held OTA output
+     - 32.05
+     - 35.24
+     - 35.25
+     - 28.86
+   * - vgate0 (V)
+     - pass gate at 1 mA plus the divider
+     - 1.049
+     - 0.643
+     - 0.738
+     - 1.369
+   * - ispec (uA), vth (V), nvt (mV)
+     - fit through gm2 at 1 mA, 20 uA to 3 mA
+     - 151.9, 0.580, 34.2
+     - 114.3, 0.687, 29.0
+     - 165.4, 0.567, 40.9
+     - 194.8, 0.454, 40.8
+   * - worst error of that fit
+     - same
+     - 1.6%
+     - 1.4%
+     - 1.2%
+     - 1.3%
+   * - early (V), early_slope
+     - gds2 at 1 mA, Vsd sweeps at 0.1 mA
+     - 16.1, 0.149
+     - 6.34, -0.087
+     - 4.99, -0.177
+     - 20.1, 0.167
+   * - cgs, cgd (pF)
+     - current into the held gate
+     - 1.91, 0.21
+     - 1.90, 0.21
+     - 1.84, 0.22
+     - 1.93, 0.22
+   * - rdiv (kOhm), beta
+     - divider at code 4, pass device off
+     - 104.4, 0.41694
+     - 114.0, 0.41696
+     - 116.1, 0.41713
+     - 95.1, 0.41698
+   * - Cout (pF)
+     - VOUT capacitance less cgd
+     - 200.7
+     - 220.8
+     - 220.8
+     - 180.7
+   * - PSRR at 1 kHz, 1 mA, model (dB)
+     - model
+     - 40.23
+     - 40.40
+     - 37.15
+     - 39.61
+   * - PSRR at 1 kHz, 1 mA, transistors (dB)
+     - extracted core
+     - 40.28
+     - 40.40
+     - 37.14
+     - 39.66
+   * - model less transistors (dB)
+     - row ``model_psrr``
+     - -0.047
+     - +0.004
+     - +0.006
+     - -0.058
+   * - droop, 0.1 to 1 mA in 1 us (mV)
+     - model, stretch row ``droop``
+     - 110.0
+     - 100.3
+     - 139.1
+     - 125.5
+   * - droop on the transistors (mV)
+     - extracted core, bench loadstep
+     - 112.5
+     - 103.0
+     - 142.3
+     - 128.0
+
+The parameters and figures are from ``signoff run signoff/matlo.toml`` (bench model).
+
+The model's PSRR lies within 0.06 dB of the transistors' at the four corners (row
 ``model_psrr``, within 3 dB), and halving gm1 moves it by 6.1 dB, while kvin and gout1 barely
-enter at 1 kHz. The model droops MODEL_DROOP on the 0.1 to 1 mA step (stretch row ``droop``,
-at most 150 mV), against 103 to 142 mV on the transistors (bench loadstep). On the whole record
+enter at 1 kHz. The model droops 100.3 to 139.1 mV on the 0.1 to 1 mA step (stretch row ``droop``,
+at most 150 mV), against 103.0 to 142.3 mV on the transistors (bench loadstep). On the whole record
 of the loadstep bench at tt, the transistors took 111.1 s and the model 0.52 s, a ratio of 213
 (``make model-speed`` at 2026-12-25, one ngspice thread each; a recorded figure, not a gate). The
 model has no limit on how far GATE can swing and no inner poles of the OTA, and it is compared
@@ -974,13 +1099,33 @@ a clock period in GOOD and just after the first PGOOD, a droop with the clock st
 EN low and VIN_OK low in each state, a TRIM change while running, and 64 random register states
 with the clock stopped. The reset test ramps DVDD with every register unknown and VIN_OK held low,
 with EN low and with EN high, and fails on any unknown output from reset through a wake. Both run
-in the bench logic, rows ``logic_bench`` (LOGIC_CHECKS) and ``logic_reset``.
+in the bench logic, rows ``logic_bench`` (726 checks, none failed) and ``logic_reset``.
 
 The sequencer is placed and routed in sg13g2_stdcell by the stock OpenROAD flow (``make flow``),
 and each Liberty corner is timed on the routed layout with its extracted parasitics and a 5%
 derate. The constraints, flow settings and picture are in the sequencer's layout description.
 
-FLOW_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Slew, capacitance and fanout violations
+   * - slow, 1.08 V, 125 C
+     - 4.577
+     - 0.371
+     - 0
+   * - fast, 1.32 V, -40 C
+     - 4.823
+     - 0.125
+     - 0
+
+The routed sequencer has 138 cells with 2368 um2 of cell area, and the detailed router left no
+DRC marker and no antenna violation (rows ``flow_slack`` at 0.125 ns and ``flow_routing`` at 0,
+bench flow in ``signoff run signoff/matlo.toml``). Setup is bound by the 10 ns allowed from
+PG_CMP to PGOOD less the 5 ns output budget, and hold by a register-to-register path that the
+flow repaired to its 0.1 ns margin at the fast corner.
 
 Layout
 ------
@@ -1006,4 +1151,6 @@ The plots are drawn by ``tools/plots.py`` from benches at tt on the extracted co
 Open items
 ----------
 
-OPEN_ITEMS
+Every part of the specification is built. ``signoff/pending`` holds one item: the long vgood
+bench stopped in one of 20 mismatch samples at ff_hot in an earlier run (sample 9, as BAD fell),
+and no row samples that bench now. The stall is not mended.

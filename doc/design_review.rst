@@ -272,8 +272,9 @@ Findings on the first cut
        alone). The RTL needs no change.
      - Bench vgood, project row ``vgood_dvdd_release`` (0.7 to 1.0 V): 0.729 V at ss_hot, 0.771 V at
        ss_cold, 0.887 V at tt and 0.942 V at ff_hot. Bench dvdd_en, rows ``dvdd_en_*``: DVDD ramped
-       in 5 us with EN high at the four corners; VIN_OK reads high only with DVDD at its full level,
-       and the wake completes (row ``dvdd_en_wake_time``). Bench logic, row ``logic_reset``: a DVDD
+       in 5 us with EN high at the four corners. Measured: VIN_OK reads high only once DVDD has
+       reached its full level, and PGOOD rises 37.0 to 42.0 us after DVDD passes 90%, with no
+       overshoot. Bench logic, row ``logic_reset``: a DVDD
        ramp with every register unknown, VIN_OK held low and EN high leaves no output unknown.
    * - C10
      - TRIM was sampled every clock. A change while regulating moved SEL, and with it the target,

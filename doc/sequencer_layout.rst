@@ -76,17 +76,17 @@ fanout violations.
      - Slew, capacitance and fanout violations
    * - slow, 1.08 V, 125 C
      - 4.577
-     - 0.315
+     - 0.371
      - 0
    * - fast, 1.32 V, -40 C
      - 4.823
-     - 0.103
+     - 0.125
      - 0
 
 The setup slack of both corners is set by the 10 ns bound from PG_CMP to PGOOD less the 5 ns
 output delay. The hold slack of both corners is set by a short path between two registers,
 which the flow repaired to its 0.1 ns margin at the fast corner.
-The routed layout has 122 cells (fill excluded) with 2226 um\ :sup:`2` of cell area on a die of
-114 um by 114 um, no DRC marker after detailed routing and no antenna violation. The figures come
-from the routed layout with extracted parasitics (bench flow, run at tt, which no analog corner
-changes).
+The routed layout has 138 cells (fill excluded) with 2368 um\ :sup:`2` of cell area on a die of
+116 um by 116 um, no DRC marker after detailed routing and no antenna violation. The figures come
+from the routed layout with extracted parasitics (bench flow in ``signoff run
+signoff/matlo.toml`` on eight cores, which no analog corner changes).

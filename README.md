@@ -114,4 +114,6 @@ build/flow/. `make plots` installs the project's plotting extra (matplotlib and 
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review, design failures, layout descriptions of matlo_ea and of the sequencer |
 
-Open items are listed in `signoff/pending`, which CI prints. OPEN_ITEMS
+Open items are listed in `signoff/pending`, which CI prints. Every part of the specification is
+built; the one item left is a solver stall of the long vgood bench in one mismatch sample, which
+no row runs.
