@@ -62,7 +62,8 @@ Findings on the plan
      - Flops that never reset, or a clock stopped in GOOD, leave PGOOD high with VOUT low.
      - serious
      - PGOOD is the registered flag AND the live comparator, the shifters rest in the safe
-       state with DVDD absent (or with BAD high), and EN is low while DVDD ramps.
+       state with DVDD absent (or with BAD high), and VIN_OK is held low until DVDD is in the
+       range where the sequencer's flops work, so EN may be high while DVDD ramps (see C9).
      - Shifter safe state: bench ls, row ``ls_safe``. Bench dvdd, rows ``dvdd_*``: DVDD ramped
        with EN low and then EN raised, DVDD removed while regulating and returned for a second
        wake. PGOOD falls with DVDD, the shifters rest in their safe state, the current from VIN
