@@ -1148,6 +1148,35 @@ The plots are drawn by ``tools/plots.py`` from benches at tt on the extracted co
 .. image:: img/loadstep_tt.png
 .. image:: img/psrr_tt.png
 
+Planted faults
+--------------
+
+Each fault is a deliberate slip kept as a patch under ``tests/faults``, which the sign-off run
+applies to a copy of the project before it reruns the row named here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``bias_units_doubled``
+     - twenty units in the bias mirror's input diode instead of ten, so every VBN unit, the OTA
+       tail and gm1 carry about half their current
+     - row ``bias_sink``: 0.2505 uA against 0.45 to 0.55 uA at the four corners. In a scratch run
+       at tt the model's PSRR fell from 40.23 to 35.97 dB and the transistors' from 40.28 to
+       36.02 dB, so ``model_psrr`` follows the fault (-0.05 dB either way)
+   * - ``cc_to_vss``
+     - Cc returned to VSS instead of VOUT, so the poles no longer split
+     - row ``noise_corners``: FAULT_NOISE. The same fault drove the phase margin to -10.5 deg
+       at some loads and corners (bench stability, in the sign-off run of the previous commit)
+   * - ``pgood_from_count``
+     - PGOOD taken from the settling count alone
+     - row ``logic_bench``: 91 failed checks
+   * - ``joined_wells``
+     - the input pair's well tied to VIN in the layout script of matlo_ea
+     - LVS of matlo_ea (configuration ``signoff/matlo_ea.toml``)
+
 Open items
 ----------
 
