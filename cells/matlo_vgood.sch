@@ -335,7 +335,7 @@ C {lab_pin.sym} 860 3030 0 0 {name=l62_D lab=X}
 C {lab_pin.sym} 820 3000 0 1 {name=l62_G lab=DOK}
 C {lab_pin.sym} 860 2970 0 0 {name=l62_S lab=K}
 C {lab_pin.sym} 860 3000 0 0 {name=l62_B lab=VIN}
-T {keeper switch, about 50 mV of hysteresis} 900 2940 0 0 0.18 0.18 {}
+T {keeper switch, 60 to 140 mV of hysteresis over the corners} 900 2940 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 3000 0 0 {name=C21 model=cparasitic spiceprefix=X C=1f}
 C {lab_pin.sym} 1260 2970 0 0 {name=l63_c0 lab=K}
 C {lab_pin.sym} 1260 3030 0 0 {name=l63_c1 lab=VSS}
