@@ -18,6 +18,14 @@ vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 70)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd})
 ren en_src en 1k
+
+* breakpoints at the ends of the clock's edges
+* Once the step may exceed about 50 ns, ngspice drops the breakpoint at the end of some rising
+* edges of vclk and steps over the edge, so the sequencer sees it up to 40 ns late. This source
+* sets the end of each rising edge from the falling edge before it, which keeps them.
+vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u 70)
+rmark mark 0 1k
+
 rtrim2 dvdd trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
@@ -36,7 +44,66 @@ xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 .control
 set num_threads=1
 save v(vout) v(pgood) v(pg_cmp) v(clk) v(dvdd)
+
+* no step limit until VOUT nears the comparator's trip
+* nostepsizelimit lifts the 20 ns of tran 20n to a fiftieth of the run, and ngspice reads it again
+* at every resume. A larger step through the comparator's slow trip has stalled the solver at the
+* generator's pnpMPA, so the trip keeps the 20 ns.
+set nostepsizelimit
+stop when v(vout) > 1.1
 tran 20n 85u
+let running = time[length(time) - 1] lt 84e-6
+
+* 20 ns through the trip and 1 us after it
+delete all
+unset nostepsizelimit
+stop when v(pg_cmp) > 0.5
+if running
+  resume
+end
+let t_stop = time[length(time) - 1] + 1e-6
+let running = time[length(time) - 1] lt 84e-6
+delete all
+stop when time > $&t_stop
+if running
+  resume
+end
+let running = time[length(time) - 1] lt 84e-6
+
+* no step limit until the load step
+delete all
+set nostepsizelimit
+stop when time > 75u
+if running
+  resume
+end
+let running = time[length(time) - 1] lt 84e-6
+
+* 20 ns from the load step until PGOOD has fallen and 1 us after it
+* PG_CMP reaches the sequencer at the first time point after its crossing, so the delay keeps
+* the 20 ns limit.
+delete all
+unset nostepsizelimit
+stop when v(pgood) < 0.5
+if running
+  resume
+end
+let t_stop = time[length(time) - 1] + 1e-6
+let running = time[length(time) - 1] lt 84e-6
+delete all
+stop when time > $&t_stop
+if running
+  resume
+end
+let running = time[length(time) - 1] lt 84e-6
+
+* no step limit for the rest
+delete all
+set nostepsizelimit
+if running
+  resume
+end
+
 let half = 0.5*v(dvdd)[0]
 let pgood_mid = v(pgood) - half
 let cmp_mid = v(pg_cmp) - half

@@ -7,9 +7,48 @@ vin vin 0 {vdd}
 ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd} 60u {dvdd} 60.005u 0)
 ren en_src en 1k
 
+* breakpoints at the ends of the clock's edges
+* Once the step may exceed about 50 ns, ngspice drops the breakpoint at the end of some rising
+* edges of vclk and steps over the edge, so the sequencer sees it up to 40 ns late. This source
+* sets the end of each rising edge from the falling edge before it, which keeps them.
+vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u)
+rmark mark 0 1k
+
 .control
-save i(vin) v(vout) v(en) v(dvdd)
+save i(vin) v(vout) v(en) v(dvdd) v(pg_cmp)
+
+* no step limit until VOUT nears the comparator's trip
+* nostepsizelimit lifts the 20 ns of tran 20n to a fiftieth of the run, and ngspice reads it again
+* at every resume. A larger step through the comparator's slow trip has stalled the solver at the
+* generator's pnpMPA, so the trip keeps the 20 ns.
+set nostepsizelimit
+stop when v(vout) > 1.1
 tran 20n 115u
+let running = time[length(time) - 1] lt 114e-6
+
+* 20 ns through the trip and 1 us after it
+delete all
+unset nostepsizelimit
+stop when v(pg_cmp) > 0.5
+if running
+  resume
+end
+let t_stop = time[length(time) - 1] + 1e-6
+let running = time[length(time) - 1] lt 114e-6
+delete all
+stop when time > $&t_stop
+if running
+  resume
+end
+let running = time[length(time) - 1] lt 114e-6
+
+* no step limit for the rest
+delete all
+set nostepsizelimit
+if running
+  resume
+end
+
 let en_mid = v(en) - 0.5*v(dvdd)
 meas tran t_off when en_mid=0 fall=1
 meas tran v_off find v(vout) at=t_off

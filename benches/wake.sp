@@ -7,17 +7,77 @@ ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd})
 ren en_src en 1k
 .include $ROOT/benches/include/load.inc
 
+* breakpoints at the ends of the clock's edges
+* Once the step may exceed about 50 ns, ngspice drops the breakpoint at the end of some rising
+* edges of vclk (31.5 us, 34.5 us and others) and steps over the edge, so the sequencer sees it up
+* to 40 ns late. This source has its corners at the ends of both edges and sets the end of each
+* rising edge from the falling edge before it, which keeps them.
+vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u)
+rmark mark 0 1k
+
 .control
-save v(en) v(pgood) v(dvdd) v(vout) v(run)
-tran 20n 65u
+save v(en) v(pgood) v(dvdd) v(vout) v(run) v(pg_cmp)
+
+* no step limit until VOUT nears the comparator's trip
+* nostepsizelimit lifts the 20 ns of tran 20n to a fiftieth of the run, and ngspice reads it again
+* at every resume. A larger step through the comparator's slow trip stalled the solver at the
+* generator's pnpMPA (ss_cold, 2.0 V, 2 mA), so the trip keeps the 20 ns.
+set nostepsizelimit
+stop when v(vout) > 1.1
+tran 20n 80u
+let running = time[length(time) - 1] lt 79e-6
+
+* 20 ns through the trip and 1 us after it
+delete all
+unset nostepsizelimit
+stop when v(pg_cmp) > 0.5
+if running
+  resume
+end
+let t_stop = time[length(time) - 1] + 1e-6
+let running = time[length(time) - 1] lt 79e-6
+delete all
+stop when time > $&t_stop
+if running
+  resume
+end
+let running = time[length(time) - 1] lt 79e-6
+
+* no step limit until PGOOD rises, then on in steps of 2 us until VOUT moves by less than 0.5 uV
+* in one
+* The output still settles by up to 0.014% after PGOOD at ss_hot, with a time constant of about
+* 2 us. The last step then holds the final value to about 1 uV, the resolution of the measures.
+* If PGOOD never rises, the measures fail.
+delete all
+set nostepsizelimit
+stop when v(pgood) > 0.5
+if running
+  resume
+end
+let moved = 1
+while moved gt 0.5e-6
+  let running = time[length(time) - 1] lt 77e-6
+  let v_last = v(vout)[length(time) - 1]
+  let t_stop = time[length(time) - 1] + 2e-6
+  delete all
+  stop when time > $&t_stop
+  let moved = 0
+  if running
+    resume
+    let moved = abs(v(vout)[length(time) - 1] - v_last)
+  end
+end
+let t_end = time[length(time) - 1]
+let t_settled = t_end - 2e-6
+
 let en_mid = v(en) - 0.5*v(dvdd)
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_en when en_mid=0 rise=1
 meas tran t_pgood when pgood_mid=0 rise=1
 let run_mid = v(run) - 0.5*v(dvdd)
 meas tran t_run when run_mid=0 rise=1
-meas tran v_final avg v(vout) from=60u to=65u
-meas tran v_peak max v(vout) from=2u to=65u
+meas tran v_final avg v(vout) from=$&t_settled to=$&t_end
+meas tran v_peak max v(vout) from=2u to=$&t_end
 meas tran v_pgood find v(vout) at=t_pgood
 let band_low = 0.99*v_final
 meas tran t_band when v(vout)=band_low rise=last
