@@ -41,7 +41,20 @@ xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 set num_threads=1
 save v(vin) v(vout) v(pgood) v(dvdd) v(en) i(vin) v(xcore.xloop.env) v(xcore.xloop.ben)
 + v(xcore.xloop.runv) v(xcore.xloop.bad)
-tran 20n 195u
+
+* run until pgood rises on the second wake, then 6 us more for the settled output
+let t_stop = 195u
+stop when v(pgood) > 0.8 when time > 141u
+tran 1u $&t_stop
+let t_end = time[length(time) - 1] + 6u
+if t_end < t_stop
+  delete all
+  stop when time > $&t_end
+  resume
+end
+let t_end = time[length(time) - 1]
+let settled_from = t_end - 5u
+
 let nominal = v(dvdd)[length(v(dvdd)) - 1]
 let half = 0.5*nominal
 let pgood_mid = v(pgood) - half
@@ -95,9 +108,9 @@ echo "dvdd_absent_ua = $&absent_after"
 
 * second wake, after dvdd and the clock came back with EN low
 meas tran t_en_again when en_mid=0 rise=2
-meas tran t_pgood_again when pgood_mid=0 rise=1 from=140u to=195u
-meas tran v_final_again avg v(vout) from=190u to=195u
-meas tran v_peak_again max v(vout) from=140u to=195u
+meas tran t_pgood_again when pgood_mid=0 rise=1 from=140u to=$&t_end
+meas tran v_final_again avg v(vout) from=$&settled_from to=$&t_end
+meas tran v_peak_again max v(vout) from=140u to=$&t_end
 meas tran v_at_pgood_again find v(vout) at=t_pgood_again
 let wake = (t_pgood_again - t_en_again)*1e6
 let overshoot = (v_peak_again - v_final_again)/v_final_again*100

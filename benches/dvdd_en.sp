@@ -38,7 +38,20 @@ xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vout) v(pgood) v(dvdd) v(vin_ok)
-tran 20n 64u
+
+* run until pgood rises, then 6 us more for the settled output
+let t_stop = 64u
+stop when v(pgood) > 0.8
+tran 1u $&t_stop
+let t_end = time[length(time) - 1] + 6u
+if t_end < t_stop
+  delete all
+  stop when time > $&t_end
+  resume
+end
+let t_end = time[length(time) - 1]
+let settled_from = t_end - 4u
+
 let nominal = v(dvdd)[length(v(dvdd)) - 1]
 let pgood_mid = v(pgood) - 0.5*nominal
 
@@ -53,8 +66,8 @@ echo "dvdd_at_ok_v = $&dvdd_at_ok"
 let range_level = 0.9*nominal
 meas tran t_range when v(dvdd)=$&range_level rise=1
 meas tran t_pgood when pgood_mid=0 rise=1 from=1u
-meas tran v_final avg v(vout) from=60u to=64u
-meas tran v_peak max v(vout) from=1u to=64u
+meas tran v_final avg v(vout) from=$&settled_from to=$&t_end
+meas tran v_peak max v(vout) from=1u to=$&t_end
 meas tran v_at_pgood find v(vout) at=t_pgood
 let wake = (t_pgood - t_range)*1e6
 let overshoot = (v_peak - v_final)/v_final*100

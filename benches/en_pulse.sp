@@ -10,7 +10,9 @@ vin vin 0 {vdd}
 * passes 0.3 V, and while regulating (on_pgood=1) 5 us after PGOOD first rises; a fixed time
 * cannot serve both, because the vin-good start moves the wake by 4 us over the corners
 vmode mode 0 {on_pgood}
-vdelay delay 0 {on_pgood > 0.5 ? 5 : 0}
+.param pulse_delay = {on_pgood > 0.5 ? 5 : 0}
+.csparam timer_delay = {pulse_delay}
+vdelay delay 0 {pulse_delay}
 btrigger trigger_set 0 v = ((v(mode)*(v(pgood) > 0.5*v(dvdd)) + (1 - v(mode))*(v(vout) > 0.3) > 0.5) || (v(trigger) > 0.5 && time > 1e-6)) ? 1 : 0
 rtrigger trigger_set trigger 1k
 ctrigger trigger 0 1p
@@ -26,11 +28,63 @@ ben en_src 0 v = (v(timer) > v(delay) + 0.001 && v(timer) < v(delay) + 2) ? 0 : 
 xen_drv en_drv en_src dvdd 0 sg13g2_buf_1
 ren en_drv en 1k
 
-.tran 20n 115u
-
 .control
-save v(en) v(pgood) v(dvdd) v(vout) v(trigger)
-run
+save v(en) v(pgood) v(dvdd) v(vout) v(trigger) v(timer)
+
+* steps of at most 50 ns, and 20 ns through each edge of the pulse
+* Free steps put the peak of the soft start 20 uV above a run with a 5 ns limit, and 50 ns keeps it
+* within 5 uV. A longer step that took in the trigger and the EN fall together stopped ngspice at
+* ss_cold, at the vin-good detector's pnpMPA. Each edge is therefore crossed by stopping every 20 ns,
+* since a stop at a given time is also a breakpoint.
+let t_stop = 115u
+let fine = 20n
+let fall_end = timer_delay + 0.1
+let return_from = timer_delay + 1.5
+let return_end = timer_delay + 2.1
+if timer_delay > 0
+  let fall_from = timer_delay - 0.5
+  stop when v(timer) > $&fall_from
+else
+  stop when v(vout) > 0.2
+end
+tran 50n $&t_stop
+
+let last = length(time) - 1
+while (v(timer)[last] < fall_end) and (time[last] < t_stop)
+  let t_next = time[last] + fine
+  delete all
+  stop when time > $&t_next
+  resume
+  let last = length(time) - 1
+end
+
+if time[last] < t_stop
+  delete all
+  stop when v(timer) > $&return_from
+  resume
+end
+let last = length(time) - 1
+while (v(timer)[last] < return_end) and (time[last] < t_stop)
+  let t_next = time[last] + fine
+  delete all
+  stop when time > $&t_next
+  resume
+  let last = length(time) - 1
+end
+
+* then until pgood rises again, and 10 us more for the settled output
+if time[last] < t_stop
+  delete all
+  stop when v(pgood) > 0.8
+  resume
+end
+let t_end = time[length(time) - 1] + 10u
+if t_end < t_stop
+  delete all
+  stop when time > $&t_end
+  resume
+end
+
 let en_mid = v(en) - 0.5*v(dvdd)
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_low_edge when en_mid=0 fall=1

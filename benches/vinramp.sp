@@ -11,15 +11,30 @@ ren dvdd en 1k
 .control
 set num_threads=1
 save v(vin) v(vout) v(pgood) v(dvdd)
+
+* run until pgood is high, then 11 us more for the settled output
+* VOUT settles for about 20 us after VIN stops rising (1 ms ramp at tt), so the run goes on to at
+* least 40 us after the ramp.
 let stop_time = ramp_time + 100u
-let final_from = stop_time - 10u
+let settled_from = ramp_time + 40u
+stop when v(pgood) > 0.8 when time > $&settled_from
+
 * Start from every node at 0 V. At VIN = 0 V the operating point differs from this only in the DVDD
 * domain, which settles within nanoseconds. ngspice cannot find that point at ss_cold because the
 * VIN-good detector's sense nodes fall to subnormal floating-point values, which end in NaN.
-tran 20n $&stop_time uic
+tran 1u $&stop_time uic
+let t_end = time[length(time) - 1] + 11u
+if t_end < stop_time
+  delete all
+  stop when time > $&t_end
+  resume
+end
+let t_end = time[length(time) - 1]
+let final_from = t_end - 10u
+
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_pgood when pgood_mid=0 rise=1
-meas tran v_final avg v(vout) from=$&final_from to=$&stop_time
+meas tran v_final avg v(vout) from=$&final_from to=$&t_end
 meas tran v_peak max v(vout)
 meas tran v_at_pgood find v(vout) at=t_pgood
 let overshoot = (v_peak - v_final)/v_final*100
