@@ -15,10 +15,19 @@ iref 0 ibias_src 5u
 rbias_par ibias_src 0 10meg
 rbias ibias_src ibias 1k
 
-* clock, en and trim come from drivers on dvdd, so they collapse with it
-vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
-xclk clk_drv clk_src dvdd 0 sg13g2_buf_1
-rclk clk_drv clk 1k
+* clock, en and trim collapse with dvdd
+* The clock's swing follows dvdd, as a driver on dvdd would give it. A buffer's 0.2 ns output
+* edges took two thirds of the run's time points.
+vclk clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bclk clk_src 0 v = v(dvdd)*v(clk_unit)
+rclk clk_src clk 1k
+
+* breakpoints at the ends of the clock's edges
+* With steps above about 50 ns, ngspice drops the breakpoint at the end of some rising clock
+* edges and steps over them, so the sequencer sees the edge up to 40 ns late. This source has its
+* corners at the ends of both edges and keeps them.
+vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u)
+rmark mark 0 1k
 ven en_src 0 pwl(0 0 20u 0 20.005u {dvdd} 77u {dvdd} 77.005u 0 140u 0 140.005u {dvdd})
 xen en_drv en_src dvdd 0 sg13g2_buf_1
 ren en_drv en 1k
@@ -41,7 +50,20 @@ xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 set num_threads=1
 save v(vin) v(vout) v(pgood) v(dvdd) v(en) i(vin) v(xcore.xloop.env) v(xcore.xloop.ben)
 + v(xcore.xloop.runv) v(xcore.xloop.bad)
-tran 20n 195u
+
+* run until pgood rises on the second wake, then 6 us more for the settled output
+let t_stop = 195u
+stop when v(pgood) > 0.8 when time > 141u
+tran 1u $&t_stop
+let t_end = time[length(time) - 1] + 6u
+if t_end < t_stop
+  delete all
+  stop when time > $&t_end
+  resume
+end
+let t_end = time[length(time) - 1]
+let settled_from = t_end - 5u
+
 let nominal = v(dvdd)[length(v(dvdd)) - 1]
 let half = 0.5*nominal
 let pgood_mid = v(pgood) - half
@@ -95,9 +117,9 @@ echo "dvdd_absent_ua = $&absent_after"
 
 * second wake, after dvdd and the clock came back with EN low
 meas tran t_en_again when en_mid=0 rise=2
-meas tran t_pgood_again when pgood_mid=0 rise=1 from=140u to=195u
-meas tran v_final_again avg v(vout) from=190u to=195u
-meas tran v_peak_again max v(vout) from=140u to=195u
+meas tran t_pgood_again when pgood_mid=0 rise=1 from=140u to=$&t_end
+meas tran v_final_again avg v(vout) from=$&settled_from to=$&t_end
+meas tran v_peak_again max v(vout) from=140u to=$&t_end
 meas tran v_at_pgood_again find v(vout) at=t_pgood_again
 let wake = (t_pgood_again - t_en_again)*1e6
 let overshoot = (v_peak_again - v_final_again)/v_final_again*100

@@ -15,10 +15,19 @@ iref 0 ibias_src 5u
 rbias_par ibias_src 0 10meg
 rbias ibias_src ibias 1k
 
-* clock and en from drivers on dvdd, en tied high at the driver's input
-vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
-xclk clk_drv clk_src dvdd 0 sg13g2_buf_1
-rclk clk_drv clk 1k
+* clock and en follow dvdd, en from a driver tied high at its input
+* The clock's swing follows dvdd, as a driver on dvdd would give it. A buffer's 0.2 ns output
+* edges took two thirds of the run's time points.
+vclk clk_unit 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+bclk clk_src 0 v = v(dvdd)*v(clk_unit)
+rclk clk_src clk 1k
+
+* breakpoints at the ends of the clock's edges
+* With steps above about 50 ns, ngspice drops the breakpoint at the end of some rising clock
+* edges and steps over them, so the sequencer sees the edge up to 40 ns late. This source has its
+* corners at the ends of both edges and keeps them.
+vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u)
+rmark mark 0 1k
 xen en_drv dvdd dvdd 0 sg13g2_buf_1
 ren en_drv en 1k
 rtrim2 dvdd trim2 1k
@@ -38,7 +47,20 @@ xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vout) v(pgood) v(dvdd) v(vin_ok)
-tran 20n 64u
+
+* run until pgood rises, then 6 us more for the settled output
+let t_stop = 64u
+stop when v(pgood) > 0.8
+tran 1u $&t_stop
+let t_end = time[length(time) - 1] + 6u
+if t_end < t_stop
+  delete all
+  stop when time > $&t_end
+  resume
+end
+let t_end = time[length(time) - 1]
+let settled_from = t_end - 4u
+
 let nominal = v(dvdd)[length(v(dvdd)) - 1]
 let pgood_mid = v(pgood) - 0.5*nominal
 
@@ -53,8 +75,8 @@ echo "dvdd_at_ok_v = $&dvdd_at_ok"
 let range_level = 0.9*nominal
 meas tran t_range when v(dvdd)=$&range_level rise=1
 meas tran t_pgood when pgood_mid=0 rise=1 from=1u
-meas tran v_final avg v(vout) from=60u to=64u
-meas tran v_peak max v(vout) from=1u to=64u
+meas tran v_final avg v(vout) from=$&settled_from to=$&t_end
+meas tran v_peak max v(vout) from=1u to=$&t_end
 meas tran v_at_pgood find v(vout) at=t_pgood
 let wake = (t_pgood - t_range)*1e6
 let overshoot = (v_peak - v_final)/v_final*100
