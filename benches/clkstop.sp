@@ -20,9 +20,8 @@ ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd})
 ren en_src en 1k
 
 * breakpoints at the ends of the clock's edges
-* Once the step may exceed about 50 ns, ngspice drops the breakpoint at the end of some rising
-* edges of vclk and steps over the edge, so the sequencer sees it up to 40 ns late. This source
-* sets the end of each rising edge from the falling edge before it, which keeps them.
+* ngspice drops some of the clock's own once steps pass about 50 ns, and the sequencer then sees
+* the edge up to 40 ns late.
 vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u 70)
 rmark mark 0 1k
 

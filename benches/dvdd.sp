@@ -23,11 +23,11 @@ bclk clk_src 0 v = v(dvdd)*v(clk_unit)
 rclk clk_src clk 1k
 
 * breakpoints at the ends of the clock's edges
-* With steps above about 50 ns, ngspice drops the breakpoint at the end of some rising clock
-* edges and steps over them, so the sequencer sees the edge up to 40 ns late. This source has its
-* corners at the ends of both edges and keeps them.
+* ngspice drops some of the clock's own once steps pass about 50 ns, and the sequencer then sees
+* the edge up to 40 ns late.
 vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u)
 rmark mark 0 1k
+
 ven en_src 0 pwl(0 0 20u 0 20.005u {dvdd} 77u {dvdd} 77.005u 0 140u 0 140.005u {dvdd})
 xen en_drv en_src dvdd 0 sg13g2_buf_1
 ren en_drv en 1k

@@ -7,14 +7,6 @@ ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd})
 ren en_src en 1k
 .include $ROOT/benches/include/load.inc
 
-* breakpoints at the ends of the clock's edges
-* Once the step may exceed about 50 ns, ngspice drops the breakpoint at the end of some rising
-* edges of vclk (31.5 us, 34.5 us and others) and steps over the edge, so the sequencer sees it up
-* to 40 ns late. This source has its corners at the ends of both edges and sets the end of each
-* rising edge from the falling edge before it, which keeps them.
-vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u)
-rmark mark 0 1k
-
 .control
 save v(en) v(pgood) v(dvdd) v(vout) v(run) v(pg_cmp)
 

@@ -16,9 +16,8 @@ vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 
 * breakpoints at the ends of the clock's edges
-* Once the step may exceed about 50 ns, ngspice drops the breakpoint at the end of some rising
-* edges of vclk and steps over the edge, so the sequencer sees it up to 40 ns late. This source
-* sets the end of each rising edge from the falling edge before it, which keeps them.
+* ngspice drops some of the clock's own once steps pass about 50 ns, and the sequencer then sees
+* the edge up to 40 ns late.
 vmark mark 0 pulse(0 1 0.505u 495n 500n 5n 1u)
 rmark mark 0 1k
 
