@@ -14,7 +14,9 @@ xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 
 .control
 save v(vout) v(pg_cmp) v(dvdd)
-tran 20n 270u 0 20n
+* steps of up to 0.2 us; with 0.5 us the extracted core stalls at a pnpMPA at 180 us, where the
+* load leaves zero
+tran 0.2u 270u 0 0.2u
 meas tran v_small avg v(vout) from=59u to=60u
 meas tran v_low min v(vout) from=60.5u to=100u
 meas tran v_mid avg v(vout) from=99u to=100u
