@@ -191,4 +191,4 @@ def test_model_card_missing_parameter():
 def test_step_source_from_loadstep():
     deck = (pathlib.Path(__file__).parent.parent / "benches/loadstep.sp").read_text()
     assert model.step_source(deck).startswith("pwl(0 0.1m 60u 0.1m 61u 1m")
-    assert model.transient_line(deck) == ("20n", "270u", "0", "20n")
+    assert model.transient_line(deck) == ("0.2u", "270u", "0", "0.2u")
