@@ -10,9 +10,8 @@ xloop vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 .include $ROOT/benches/include/load.inc
 
 * injection: series voltage, then shunt current
-.param vinj=0 iinj=0
-vinj fbi fbo dc 0 ac {vinj}
-iinj 0 fbi dc 0 ac {iinj}
+vinj fbi fbo dc 0 ac 0
+iinj 0 fbi dc 0 ac 0
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
@@ -32,16 +31,16 @@ else
   echo "stability: no operating point from the settled state"
   quit
 end
-alterparam vinj=1
-alterparam iinj=0
-reset
+
+* alter switches the injections without reading the deck again, as a reset would
+alter vinj acmag=1
+alter iinj acmag=0
 ac dec 20 10 100meg
 let v_first = v(fbi)
 let i_first = i(vinj)
 set first = $curplot
-alterparam vinj=0
-alterparam iinj=1
-reset
+alter vinj acmag=0
+alter iinj acmag=1
 ac dec 20 10 100meg
 let ratio = 2*({$first}.i_first*v(fbi) - {$first}.v_first*i(vinj)) + {$first}.v_first + i(vinj)
 let loop_gain = -1/(1-1/ratio)
