@@ -10,9 +10,9 @@ xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
-* steps stay at 20 ns or less, because the extracted core stalls at a pnpMPA just after the
-* bias is enabled when they reach 50 ns
-tran 0.2u 50u 49.6u 20n
+* only the last 0.4 us is stored; the step limit is given because a start time would shrink the
+* default one to a fiftieth of the stored span
+tran 0.2u 50u 49.6u 0.2u
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp
