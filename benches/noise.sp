@@ -10,8 +10,8 @@ xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
-* steps stay at 20 ns or less, because the extracted core stalls at a pnpMPA just after the
-* bias is enabled when they reach 50 ns
+* steps stay at 20 ns. with 0.2 us the figures are the same, but the oscillating core of the Cc
+* fault then ends its settling where the operating point comes out regulating, and its noise passes
 tran 0.2u 50u 49.6u 20n
 set filetype=ascii
 write settle.raw
