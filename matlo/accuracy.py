@@ -76,7 +76,11 @@ def typical_header(corner_header, corner):
 
 WAKE_END_US = 45
 SEGMENT_US = 15
-EDGE_US = 1.0
+LOAD_EDGE_US = 1.0
+
+# the code lines switch in 5 ns, as EN does, because a level shifter on a slow input takes
+# hundreds of time points to flip
+CODE_EDGE_US = 0.005
 
 
 def snake(points):
@@ -92,13 +96,19 @@ def snake(points):
     return ordered
 
 
-def steps(values, scale=1.0):
-    """A pwl that holds values[k] in segment k, changing at the segment boundaries."""
+def steps(values, scale=1.0, edge_us=LOAD_EDGE_US):
+    """A pwl that holds values[k] in segment k, changing at the segment boundaries.
+
+    Only a change of level gets vertices, because each vertex is a breakpoint that restarts
+    the time step.
+    """
     pairs = [(0.0, values[0])]
     for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
         boundary = WAKE_END_US + SEGMENT_US * (index - 1)
-        pairs += [(boundary, values[index - 1]), (boundary + EDGE_US, values[index])]
-    return "pwl(" + " ".join(f"{time}u {value * scale:.6g}" for time, value in pairs) + ")"
+        pairs += [(boundary, values[index - 1]), (boundary + edge_us, values[index])]
+    return "pwl(" + " ".join(f"{time:.6g}u {value * scale:.6g}" for time, value in pairs) + ")"
 
 
 def deck(root, header, netlist, points):
@@ -129,7 +139,7 @@ def deck(root, header, netlist, points):
     codes = [code for code, _ in points]
     for code in trim.CODES:
         level = [1.0 if active == code else 0.0 for active in codes]
-        lines.append(f"vsel{code} sel{code}_source 0 {steps(level)}")
+        lines.append(f"vsel{code} sel{code}_source 0 {steps(level, edge_us=CODE_EDGE_US)}")
         lines.append(f"rsel{code} sel{code}_source sel{code} 1k")
     lines += [
         "",

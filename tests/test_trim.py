@@ -210,6 +210,12 @@ def test_deck_sets_each_point():
     assert text.index("xdut ") < text.index("xmonitor ")
 
 
+def test_sources_have_vertices_only_where_the_level_changes():
+    assert accuracy.steps([0.0, 0.0, 2000.0, 2000.0], 1e-6) == "pwl(0u 0 60u 0 61u 0.002)"
+    assert accuracy.steps([1.0, 0.0, 0.0], edge_us=accuracy.CODE_EDGE_US) == "pwl(0u 1 45u 1 45.005u 0)"
+    assert accuracy.steps([1.0, 1.0]) == "pwl(0u 1)"
+
+
 # typical runs kept across corners
 
 def write_inputs(folder, header_text):
