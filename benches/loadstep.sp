@@ -14,8 +14,8 @@ xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 
 .control
 save v(vout) v(pg_cmp) v(dvdd)
-* steps of up to 0.2 us; with 0.5 us the extracted core stalls at a pnpMPA at 180 us, where the
-* load leaves zero
+* steps of up to 0.2 us. with 0.5 us and with 1 us the run at tt stalled at a pnpMPA at 180 us,
+* where the load leaves zero
 tran 0.2u 270u 0 0.2u
 meas tran v_small avg v(vout) from=59u to=60u
 meas tran v_low min v(vout) from=60.5u to=100u
