@@ -9,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 
-from matlo import trim
+from matlo import nodeset, trim
 
 LOADS_UA = (0, 2000)
 LIMITS = pathlib.Path("signoff/matlo.limits.toml")
@@ -74,6 +74,28 @@ def typical_header(corner_header, corner):
     return "\n".join(lines) + "\n"
 
 
+def nominal_header(header):
+    """A header without its mismatch sections and seed, the same for every sample of its corner."""
+    lines = []
+    for line in header.splitlines()[1:]:
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".lib"):
+            match = LIB_LINE.fullmatch(stripped)
+            if not match:
+                raise BenchError(f"unknown model section in the header: {stripped}")
+            path, device, section, variant = match.groups()
+            if variant and variant.lower() == "_stat":
+                raise BenchError(f"process variation is not supported here: {stripped}")
+            line = f".lib {path} {device}_{section}"
+        elif lowered.startswith(".option"):
+            line = re.sub(r"\bseed\s*=\s*\S+\s*", "", line, flags=re.IGNORECASE).rstrip()
+            if line.strip().lower() in (".option", ".options"):
+                continue
+        lines.append(line)
+    return "* nominal\n" + "\n".join(lines) + "\n"
+
+
 WAKE_END_US = 45
 SEGMENT_US = 15
 LOAD_EDGE_US = 1.0
@@ -96,7 +118,7 @@ def snake(points):
     return ordered
 
 
-def steps(values, scale=1.0, edge_us=LOAD_EDGE_US):
+def steps(values, scale=1.0, edge_us=LOAD_EDGE_US, first_end_us=WAKE_END_US):
     """A pwl that holds values[k] in segment k, changing at the segment boundaries.
 
     Only a change of level gets vertices, because each vertex is a breakpoint that restarts
@@ -106,13 +128,18 @@ def steps(values, scale=1.0, edge_us=LOAD_EDGE_US):
     for index in range(1, len(values)):
         if values[index] == values[index - 1]:
             continue
-        boundary = WAKE_END_US + SEGMENT_US * (index - 1)
+        boundary = first_end_us + SEGMENT_US * (index - 1)
         pairs += [(boundary, values[index - 1]), (boundary + edge_us, values[index])]
     return "pwl(" + " ".join(f"{time:.6g}u {value * scale:.6g}" for time, value in pairs) + ")"
 
 
-def deck(root, header, netlist, points):
-    points = snake(points)
+def circuit(root, header, netlist, points, start):
+    """The core with its sources, waking from zero or, with a start, enabled from a settled state.
+
+    The start is a file of .ic lines of the settled core. Its first segment then ends one segment
+    after the start instead of after the wake.
+    """
+    first_end_us = WAKE_END_US if start is None else SEGMENT_US
     sources = [header, netlist, root / "spice/matlo_core.spice"]
     lines = ["* matlo output accuracy, settled points of one transient"]
     lines += [f'.include "{path}"' for path in sources]
@@ -126,12 +153,25 @@ def deck(root, header, netlist, points):
         "ibias bias_supply bias_source 5u",
         "rbias bias_source ibias 1k",
         "",
-        "* wake in the sequencer's order, then hold",
-        "ven en_source 0 pwl(0 0 1u 0 1.005u {dvdd})",
+    ]
+    if start is None:
+        lines += [
+            "* wake in the sequencer's order, then hold",
+            "ven en_source 0 pwl(0 0 1u 0 1.005u {dvdd})",
+            "vbias_en bias_en_source 0 pwl(0 0 12u 0 12.005u {dvdd})",
+            "vrun run_source 0 pwl(0 0 16u 0 16.005u {dvdd})",
+        ]
+    else:
+        lines += [
+            "* enabled throughout, from the settled core's node voltages",
+            f'.include "{start}"',
+            "ven en_source 0 {dvdd}",
+            "vbias_en bias_en_source 0 {dvdd}",
+            "vrun run_source 0 {dvdd}",
+        ]
+    lines += [
         "ren en_source en 1k",
-        "vbias_en bias_en_source 0 pwl(0 0 12u 0 12.005u {dvdd})",
         "rbias_en bias_en_source bias_en 1k",
-        "vrun run_source 0 pwl(0 0 16u 0 16.005u {dvdd})",
         "rrun run_source run 1k",
         "",
         "* one-hot code and load, one segment a point",
@@ -139,12 +179,12 @@ def deck(root, header, netlist, points):
     codes = [code for code, _ in points]
     for code in trim.CODES:
         level = [1.0 if active == code else 0.0 for active in codes]
-        lines.append(f"vsel{code} sel{code}_source 0 {steps(level, edge_us=CODE_EDGE_US)}")
+        lines.append(f"vsel{code} sel{code}_source 0 {steps(level, edge_us=CODE_EDGE_US, first_end_us=first_end_us)}")
         lines.append(f"rsel{code} sel{code}_source sel{code} 1k")
     lines += [
         "",
         "* nmos mirror load, which cannot pull vout below vss before the regulator wakes",
-        f"iload_ref 0 load_gate {steps([load for _, load in points], 1e-6)}",
+        f"iload_ref 0 load_gate {steps([load for _, load in points], 1e-6, first_end_us=first_end_us)}",
         "xload_ref load_gate load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40",
         "xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40",
         "",
@@ -155,17 +195,42 @@ def deck(root, header, netlist, points):
         "* the monitor comes last, so it takes its mismatch after every device of the core",
         "xmonitor 0 0 0 0 sg13_hv_nmos w=1u l=1u",
         "",
+    ]
+    return lines, first_end_us
+
+
+def deck(root, header, netlist, points, start=None):
+    points = snake(points)
+    lines, first_end_us = circuit(root, header, netlist, points, start)
+    lines += [
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        f"tran 0.2u {WAKE_END_US + SEGMENT_US * (len(points) - 1)}u",
+        f"tran 0.2u {first_end_us + SEGMENT_US * (len(points) - 1)}u",
     ]
     for index, (code, load_ua) in enumerate(points):
-        end_us = WAKE_END_US + SEGMENT_US * index
+        end_us = first_end_us + SEGMENT_US * index
         lines.append(f"meas tran settled{index} avg v(vout) from={end_us - 1}u to={end_us}u")
         lines.append(f'echo "vout_code{code}_load{load_ua}ua = $&settled{index}"')
     lines += [f"let {trim.MONITOR_NAME} = @n.xmonitor.nsg13_hv_nmos[delvto]", f"print {trim.MONITOR_NAME}"]
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def wake_deck(root, header, netlist, raw):
+    """The wake at the nominal code and no load, keeping only the settled end in an ascii raw file."""
+    lines, _ = circuit(root, header, netlist, [(trim.NOMINAL_CODE, 0)], None)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "* the step limit is given, because a start time would shrink the default one",
+        f"tran 0.2u {WAKE_END_US}u {WAKE_END_US - 0.4:g}u 0.2u",
+        "set filetype=ascii",
+        f"write {raw}",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -175,55 +240,90 @@ MAX_STEPS = ("", "50n", "20n", "100n")
 STALL = "timestep too small"
 
 
-def simulate(folder, name, text):
+def limited(text, max_step):
+    """The deck with its transient's step limit set, keeping a start time where it has one."""
+
+    def change(match):
+        return f"tran {match[1]} {match[2]} {match[3] or 0} {max_step}"
+
+    return re.sub(r"^tran (\S+) (\S+)(?: (\S+))?(?: \S+)?$", change, text, flags=re.M)
+
+
+def run_ngspice(folder, name, text):
     deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
     env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, env=env, capture_output=True, text=True, timeout=NGSPICE_SECONDS,
+        )
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {NGSPICE_SECONDS} s on {deck_path}") from None
+    (folder / f"{name}.log").write_text(result.stdout)
+    (folder / f"{name}.err").write_text(result.stderr)
+    return result
+
+
+def simulate(folder, name, text):
     for attempt, max_step in enumerate(MAX_STEPS):
-        deck_text = text
-        if max_step:
-            deck_text = re.sub(r"^(tran \S+ \S+)$", rf"\1 0 {max_step}", text, flags=re.M)
-        deck_path.write_text(deck_text)
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", deck_path.name],
-                cwd=folder, env=env, capture_output=True, text=True, timeout=NGSPICE_SECONDS,
-            )
-        except FileNotFoundError:
-            raise BenchError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice ran past {NGSPICE_SECONDS} s on {deck_path}") from None
-        (folder / f"{name}.log").write_text(result.stdout)
-        (folder / f"{name}.err").write_text(result.stderr)
-        stalled = STALL in (result.stdout + result.stderr).lower()
-        if not stalled:
+        result = run_ngspice(folder, name, limited(text, max_step) if max_step else text)
+        if STALL not in (result.stdout + result.stderr).lower():
             break
         print(f"{name}: stalled with step limit {max_step or 'default'}, attempt {attempt + 1}")
     if result.returncode:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck_path}")
+        raise BenchError(f"ngspice exited with {result.returncode} on {folder / name}.sp")
     trim.check_log(result.stdout + "\n" + result.stderr)
     return result.stdout
 
 
-def run_key(root, header, netlist, points):
-    """A digest of everything that a run reads, apart from the folder it runs in."""
-    digest = hashlib.sha256()
-    digest.update(deck(root, pathlib.Path("header"), pathlib.Path("netlist"), points).encode())
-    for path in (header, netlist, root / "spice/matlo_core.spice"):
+# ngspice prints these where the operating point needed more than Newton's method from its guess
+STEPPING = ("gmin stepping", "source stepping", "transient op")
+
+
+def start_held(output, returncode):
+    lowered = output.lower()
+    return not returncode and STALL not in lowered and not any(phrase in lowered for phrase in STEPPING)
+
+
+def started(folder, name, text):
+    """The log of a run from a settled start, or None where its operating point needed stepping."""
+    result = run_ngspice(folder, name, text)
+    output = result.stdout + "\n" + result.stderr
+    if not start_held(output, result.returncode):
+        return None
+    trim.check_log(output)
+    return result.stdout
+
+
+def digest(text, header, *paths):
+    """A digest of a deck and of the files that it reads, apart from the folder it runs in."""
+    result = hashlib.sha256(text.encode())
+    for path in (header, *paths):
         lines = path.read_text().splitlines()
 
         # a header's first line names its corner and sample only
         if path == header and lines and lines[0].startswith("*"):
             lines = lines[1:]
-        digest.update("\n".join(lines).encode())
-    return digest.hexdigest()
+        result.update("\n".join(lines).encode())
+    return result.hexdigest()
+
+
+def run_key(root, header, netlist, points, start=None):
+    placeholder = None if start is None else pathlib.Path("start")
+    text = deck(root, pathlib.Path("header"), pathlib.Path("netlist"), points, placeholder)
+    paths = [header, netlist, root / "spice/matlo_core.spice"] + ([] if start is None else [start])
+    return digest(text, *paths)
 
 
 class SharedRuns:
-    """Typical runs kept for the other corners' samples, which draw the same mismatch.
+    """Runs that several processes of the bench need, made once under a lock.
 
     A sample's seed sets its draw at every corner, so the typical run of sample k is the same
-    deck at each corner. The first process to need it runs it under a lock, and the others
-    read its log.
+    deck at each corner, and a corner's settled state is the same for all its samples. The
+    first process to need a run makes it, and the others read its text.
     """
 
     def __init__(self, store):
@@ -243,10 +343,39 @@ class SharedRuns:
             return text, False
 
 
+def settled_state(root, folder, label, header, netlist, states):
+    """Initial conditions of the core settled at the nominal point, at the header's corner without mismatch.
+
+    Every sample's runs start from this state and settle to their own draw in the first segment,
+    which spares each its own wake. A run whose operating point needs stepping wakes from zero
+    instead.
+    """
+    nominal = folder / f"nominal_{label}.spice"
+    nominal.write_text(nominal_header(header.read_text()))
+    name = f"wake_{label}"
+
+    def run():
+        simulate(folder, name, wake_deck(root, nominal, netlist, f"{name}.raw"))
+        point = nodeset.last_point((folder / f"{name}.raw").read_text())
+
+        # held while the operating point is found, which Newton's method from a mere guess missed
+        # for some samples
+        return "\n".join(".ic" + line.removeprefix(".nodeset") for line in nodeset.nodesets(point)) + "\n"
+
+    text = wake_deck(root, pathlib.Path("header"), pathlib.Path("netlist"), f"{name}.raw")
+    lines, kept = states.log(digest(text, nominal, netlist, root / "spice/matlo_core.spice"), run)
+    if kept:
+        print(f"{name}: the corner's settled state was made for another sample, and is used")
+    state = folder / f"state_{label}.spice"
+    state.write_text(lines)
+    return state
+
+
 class Sample:
-    def __init__(self, root, folder, header, netlist, shared=None):
+    def __init__(self, root, folder, header, netlist, start, shared=None):
         self.root, self.folder = root, folder
         self.header, self.netlist = header, netlist
+        self.start = start
         self.shared = shared
         self.runs = 0
         self.monitor = None
@@ -256,12 +385,19 @@ class Sample:
         name = f"{label}_{self.runs}"
 
         def run():
-            return simulate(self.folder, name, deck(self.root, self.header, self.netlist, points))
+            if self.start is None:
+                return simulate(self.folder, name, deck(self.root, self.header, self.netlist, points))
+            log = started(self.folder, name, deck(self.root, self.header, self.netlist, points, self.start))
+            if log is None:
+                print(f"{name}: the operating point from the settled state needed stepping, so the run wakes from zero")
+                log = simulate(self.folder, f"{name}_wake", deck(self.root, self.header, self.netlist, points))
+            return log
 
         if self.shared is None:
             log = run()
         else:
-            log, kept = self.shared.log(run_key(self.root, self.header, self.netlist, points), run)
+            key = run_key(self.root, self.header, self.netlist, points, self.start)
+            log, kept = self.shared.log(key, run)
             if kept:
                 (self.folder / f"{name}.log").write_text(log)
                 print(f"{name}: the same deck was run for another corner's sample, and its log is used")
@@ -297,8 +433,9 @@ def main():
     header = folder / "typical_header.spice"
     header.write_text(typical_header(corner_header.read_text(), typical_corner(root)))
 
-    typical = Sample(root, folder, header, netlist, SharedRuns(folder.parent / "typical_runs"))
-    corner = Sample(root, folder, corner_header, netlist)
+    states = SharedRuns(folder.parent / "settled_states")
+    typical_start = settled_state(root, folder, "typical", header, netlist, states)
+    typical = Sample(root, folder, header, netlist, typical_start, SharedRuns(folder.parent / "typical_runs"))
 
     # codes are ranked by the mean error over the loads, which centres the load regulation on 1.2 V
     mean_errors, typical_volts = {}, {}
@@ -310,12 +447,14 @@ def main():
     chosen = trim.best_code(mean_errors)
 
     codes = sorted({trim.NOMINAL_CODE, chosen})
+    corner = Sample(root, folder, corner_header, netlist, None)
     if corner_header.read_text() == header.read_text():
         # the corner is the typical corner with the same draw, whose points were run already
         print("corner run: the corner's header is the typical one, so its points are the typical runs'")
         volts = typical_volts
         corner.monitor = typical.monitor
     else:
+        corner.start = settled_state(root, folder, "corner", corner_header, netlist, states)
         volts = corner.measure("corner", [(code, load) for code in codes for load in LOADS_UA])
     errors = errors_by_code(volts, codes)
     if not math.isclose(typical.monitor, corner.monitor, rel_tol=1e-9, abs_tol=1e-15):

@@ -272,3 +272,86 @@ def test_shared_runs_keep_no_failed_run(tmp_path):
     with pytest.raises(accuracy.BenchError):
         shared.log("key", failing)
     assert shared.log("key", lambda: "again\n") == ("again\n", False)
+
+
+# settled start
+
+def test_nominal_header():
+    header = accuracy.nominal_header((CASES / "header_ss_cold.spice").read_text())
+    lines = header.splitlines()
+    assert lines[0] == "* nominal"
+    assert ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss" in lines
+    assert ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs" in lines
+    assert ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss" in lines
+    assert "mismatch" not in header and "seed" not in header
+    assert ".temp -20" in lines and ".param vdd=1.5" in lines
+
+
+def test_nominal_header_is_the_same_for_every_sample():
+    text = (CASES / "header_ss_cold.spice").read_text()
+    other = text.replace("sample 1", "sample 7").replace("seed=1", "seed=7")
+    assert accuracy.nominal_header(text) == accuracy.nominal_header(other)
+    assert accuracy.nominal_header(text) != accuracy.nominal_header(text.replace(".temp -20", ".temp 85"))
+
+
+def test_nominal_header_keeps_other_options():
+    text = "* tt sample 2\n.option seed=2 method=gear reltol=1e-4\n"
+    assert accuracy.nominal_header(text) == "* nominal\n.option method=gear reltol=1e-4\n"
+
+
+@pytest.mark.parametrize("change", [("mos_ss_mismatch", "mos_ss_stat"), ("res_wcs_mismatch", "rfmos_wcs")])
+def test_nominal_header_rejects(change):
+    with pytest.raises(accuracy.BenchError):
+        accuracy.nominal_header((CASES / "header_ss_cold.spice").read_text().replace(*change))
+
+
+def test_deck_from_a_settled_start_sets_each_point():
+    points = [(4, 0), (4, 2000), (2, 0)]
+    text = accuracy.deck(ROOT, pathlib.Path("header.spice"), pathlib.Path("cells.spice"), points,
+                         pathlib.Path("state.spice"))
+    netlist, control = text.split(".control", 1)
+    assert '.include "state.spice"' in netlist
+    assert "ven en_source 0 {dvdd}" in netlist and "vrun run_source 0 {dvdd}" in netlist
+    sources = {line.split()[0]: line for line in netlist.splitlines() if "pwl(" in line}
+    windows = [line.split()[5:7] for line in control.splitlines() if line.startswith("meas tran")]
+    assert windows == [["from=14u", "to=15u"], ["from=29u", "to=30u"], ["from=44u", "to=45u"]]
+    assert pwl_at(sources["vsel2"], 14.5) == 1.0 and pwl_at(sources["vsel4"], 14.5) == 0.0
+    assert pwl_at(sources["vsel4"], 29.5) == 1.0 and pwl_at(sources["iload_ref"], 29.5) == 0.0
+    assert pwl_at(sources["vsel4"], 44.5) == 1.0 and pwl_at(sources["iload_ref"], 44.5) == pytest.approx(2e-3)
+
+
+def test_wake_deck_keeps_the_settled_end():
+    text = accuracy.wake_deck(ROOT, pathlib.Path("header.spice"), pathlib.Path("cells.spice"), "wake.raw")
+    assert "tran 0.2u 45u 44.6u 0.2u" in text.splitlines()
+    assert "write wake.raw" in text.splitlines()
+    assert "vsel4 sel4_source 0 pwl(0u 1)" in text
+
+
+def test_step_limit_keeps_the_start_time():
+    assert accuracy.limited("x\ntran 0.2u 45u 44.6u 0.2u\ny", "50n") == "x\ntran 0.2u 45u 44.6u 50n\ny"
+    assert accuracy.limited("tran 0.2u 120u", "20n") == "tran 0.2u 120u 0 20n"
+
+
+@pytest.mark.parametrize(
+    "output, returncode, held",
+    [
+        ("vout_code4_load0ua = 1.2\n", 0, True),
+        ("Note: Starting dynamic gmin stepping\nvout_code4_load0ua = 1.2\n", 0, False),
+        ("Warning: source stepping failed\n", 0, False),
+        ("Note: Transient op started\n", 0, False),
+        ("Error: Transient op failed, timestep too small\n", 1, False),
+        ("vout_code4_load0ua = 1.2\n", 1, False),
+    ],
+)
+def test_start_held(output, returncode, held):
+    assert accuracy.start_held(output, returncode) is held
+
+
+def test_run_key_follows_the_start(tmp_path):
+    inputs = write_inputs(tmp_path / "a", "* tt sample 3\n.option seed=3\n")
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".ic v(vout)=1.2\n")
+    second.write_text(".ic v(vout)=1.1\n")
+    points = [(4, 0)]
+    assert accuracy.run_key(ROOT, *inputs, points, first) != accuracy.run_key(ROOT, *inputs, points, second)
+    assert accuracy.run_key(ROOT, *inputs, points, first) != accuracy.run_key(ROOT, *inputs, points)
