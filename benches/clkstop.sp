@@ -1,8 +1,6 @@
 matlo: clock stopped in GOOD, then a load step that pulls VOUT below the comparator's trip
 
 .include $ROOT/benches/include/core.inc
-.include $ROOT/spice/matlo_seqd.spice
-.include sg13g2_stdcell.spice
 vin vin 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 

@@ -1,8 +1,6 @@
 matlo: DVDD ramped up with EN low, removed while regulating, then returned for a second wake
 
 .include $ROOT/benches/include/core.inc
-.include $ROOT/spice/matlo_seqd.spice
-.include sg13g2_stdcell.spice
 vin vin 0 {vdd}
 
 * dvdd: up from 5 us to 15 us, down from 70 us to 75 us, up again from 130 us to 135 us

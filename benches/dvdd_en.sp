@@ -1,8 +1,6 @@
 matlo: DVDD ramped up with EN already high, then a wake with the sequencer acting
 
 .include $ROOT/benches/include/core.inc
-.include $ROOT/spice/matlo_seqd.spice
-.include sg13g2_stdcell.spice
 vin vin 0 {vdd}
 
 * dvdd: up from 1 us to 6 us

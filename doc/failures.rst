@@ -128,9 +128,13 @@ detector and in the generator, at moments that moved with the step limit and the
 tolerance. Raising the charge tolerance per bench moved the stall elsewhere. A gmin of 1e-13
 with the default charge tolerance, gear integration and a trtol of 1 ends them in every bench.
 The accuracy bench still repeats a stalled run with a smaller step limit before the sample
-fails. The benches with the sequencer keep a step limit of 20 ns: with 0.1 us the wake bench
-stalled at ss_cold and 1 mA at a generator pnpMPA 28.9 us into the run, and the EN-pulse bench at
-ss_hot at the detector's bias line just after EN fell in the soft start.
+fails. The benches with the sequencer first kept a global step limit of 20 ns: with 0.1 us the
+wake bench stalled at ss_cold and 1 mA at a generator pnpMPA 28.9 us into the run, and the
+EN-pulse bench at ss_hot at the detector's bias line just after EN fell in the soft start. The
+limit is now kept only where a stall was seen, as the next entries describe. The settling
+transients of the psrr and stability benches run with 0.2 us steps at every corner without a
+stall. The loadstep bench stalled at tt at 180 us, where its load leaves zero, with 1 us steps (at
+the generator's pnpMPA) and with 0.5 us steps (at the detector's), and runs with 0.2 us.
 
 Kick of VOUT when EN falls in the soft start
 --------------------------------------------
@@ -246,3 +250,68 @@ and the detector was disabled. The bench switched EN with an ideal step through 
 same circuit, a scratch run either of the detector's earlier pull-down or of its earlier keeper
 finished, so the stall is a numerical one at that edge. EN is now driven through a
 sg13g2_buf_1 on DVDD, as in the DVDD bench, which gives it a real edge, and both runs finish.
+
+Clock edges stepped over without a step limit
+---------------------------------------------
+
+With the 20 ns limit of the sequenced benches lifted, PGOOD rose 36 ns late at ss_hot and at
+ss_cold with VIN at 2.0 V. Once a step could exceed about 50 ns, ngspice dropped the breakpoint at
+the end of the clock's rising edge at 31.5 us, 34.5 us and several later edges, took the 5 ns edge
+in one step of 20 to 40 ns, and so showed it late to the sequencer's bridge. The limit had hidden
+this. Every bench with a clock now carries a second pulse source whose corners lie at the ends of
+the clock's edges, and which sets the end of each rising edge from the falling edge before it.
+PGOOD then rises 1.5 ns earlier than with the limit, because the edge is sampled more finely.
+
+Stall at the comparator's trip without a step limit
+---------------------------------------------------
+
+Without a step limit the wake bench stopped with a time step too small at ss_cold, 2 mA and VIN
+at 2.0 V, at the generator's pnpMPA 27.9 us into the run, 400 ns after PGFB crossed VREF and before
+PG_CMP rose, when a step of 28 ns met the comparator's slow trip. A limit of 250 ns failed the same
+way, and 100 ns passed. The sequenced benches now keep the 20 ns limit from VOUT at 1.1 V until
+1 us after PG_CMP rises, and clkstop from its load step until 1 us after PGOOD falls.
+
+Stall in the EN-pulse bench with long steps
+-------------------------------------------
+
+With the 20 ns limit lifted, the EN-pulse run at ss_cold in the soft start stopped at 20.1 us with
+a time step too small at the VIN-good detector's pnpMPA, just before VOUT reached 0.3 V. The step
+that crossed 0.3 V took in the trigger, the timer and the EN fall at once, and no smaller step
+converged after the rejected one. Limits of 100 ns and 200 ns failed at the same point, and an EN
+fall at the same time from a plain time condition passed. The bench now runs with steps of up to
+50 ns and crosses each edge of the EN pulse in steps of 20 ns.
+
+Catch of the Cc fault by the noise row
+--------------------------------------
+
+With Cc returned to VSS the loop oscillates through the noise bench's settling transient (VOUT at
+50 us is 1.48, 1.07, 1.20 and 0.84 V at tt, ss_cold, ss_hot and ff_hot), so the ``.nodeset``
+taken from its last point is a snapshot of that oscillation. With 20 ns steps the operating-point
+search from it fails at ff_hot, and ngspice's transient operating point finds VOUT at 0.69 V,
+where the noise is 548 uVrms. With 0.2 us steps the search converges at once to the regulating
+equilibrium at 1.199 V, whose noise is at most 55.1 uVrms at any corner, so the fault passes. The
+noise bench keeps its 20 ns steps. The catch rests on the path of the search and not on the
+loop's noise, so it is weaker than it looks; a bench that fails when its settling transient has
+not settled would catch the fault at its cause.
+
+Operating points of the accuracy samples from a settled guess
+-------------------------------------------------------------
+
+To spare each accuracy sample its own wake, the core of each corner is woken once without
+mismatch and its settled node voltages are given to every sample. As ``.nodeset`` lines they left
+Newton's method short of the operating point for three of the first five samples at typical, and
+ngspice fell back to gmin and source stepping and then to its transient operating point, which
+leaves latches undefined. Given as ``.ic`` lines, which are held while the operating point is
+found and released at the start of the transient, every sample at ss_cold started at once and
+settled to its own draw in the first 15 us segment, within 10 uV of the wake's figures. A run whose
+operating point still needs stepping wakes from zero as before.
+
+Accuracy points after a code step
+---------------------------------
+
+The accuracy bench read VOUT 14 us after each code or load step, when about 40 uV of a tail with a
+time constant near 1.5 us was left after a 2 mA step. That reading moved by up to 30 uV (0.0025%)
+when the flat code lines were given vertices 5 ns after each segment boundary instead of 1 us,
+with the same waveforms, because each vertex restarts the time step. The sources now have
+vertices only where their level changes, and the code lines switch in 5 ns.
+
