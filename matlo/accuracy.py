@@ -34,6 +34,17 @@ def typical_corner(root):
     raise BenchError(f"{LIMITS} has no corner named {TYPICAL_CORNER}")
 
 
+def model_section(line):
+    """The path, device, section and variant of a header's .lib line."""
+    match = LIB_LINE.fullmatch(line)
+    if not match:
+        raise BenchError(f"unknown model section in the header: {line}")
+    variant = match.group(4)
+    if variant and variant.lower() == "_stat":
+        raise BenchError(f"process variation is not supported here: {line}")
+    return match.groups()
+
+
 def typical_header(corner_header, corner):
     """The corner header moved to the typical corner, keeping its seed and so its mismatch draw."""
     sections = {
@@ -49,12 +60,7 @@ def typical_header(corner_header, corner):
         stripped = line.strip()
         lowered = stripped.lower()
         if lowered.startswith(".lib"):
-            match = LIB_LINE.fullmatch(stripped)
-            if not match:
-                raise BenchError(f"unknown model section in the header: {stripped}")
-            path, device, _, variant = match.groups()
-            if variant and variant.lower() == "_stat":
-                raise BenchError(f"process variation is not supported here: {stripped}")
+            path, device, _, variant = model_section(stripped)
 
             # the diode models have no mismatch section
             suffix = variant if variant and device.lower() != "dio" else ""
@@ -81,12 +87,7 @@ def nominal_header(header):
         stripped = line.strip()
         lowered = stripped.lower()
         if lowered.startswith(".lib"):
-            match = LIB_LINE.fullmatch(stripped)
-            if not match:
-                raise BenchError(f"unknown model section in the header: {stripped}")
-            path, device, section, variant = match.groups()
-            if variant and variant.lower() == "_stat":
-                raise BenchError(f"process variation is not supported here: {stripped}")
+            path, device, section, _ = model_section(stripped)
             line = f".lib {path} {device}_{section}"
         elif lowered.startswith(".option"):
             line = re.sub(r"\bseed\s*=\s*\S+\s*", "", line, flags=re.IGNORECASE).rstrip()
