@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic, in runs of
-the bench that each entry names through ``signoff sim``, or, where none is named, in design decks
-of the bias mirror, error amplifier and pass stage in a closed loop that were run by hand and are
-not part of the project.
+Each entry gives what failed, its cause and the fix. Figures are from runs of the bench that each
+entry names through ``signoff sim``, on the schematic or, where the bench holds matlo_ea, on its
+extracted layout, or, where no bench is named, from design decks of the bias mirror, error
+amplifier and pass stage in a closed loop that were run by hand and are not part of the project.
 
 Bias mirror did not start at ss_cold
 ------------------------------------
