@@ -386,8 +386,6 @@ class Sample:
         name = f"{label}_{self.runs}"
 
         def run():
-            if self.start is None:
-                return simulate(self.folder, name, deck(self.root, self.header, self.netlist, points))
             log = started(self.folder, name, deck(self.root, self.header, self.netlist, points, self.start))
             if log is None:
                 print(f"{name}: the operating point from the settled state needed stepping, so the run wakes from zero")
@@ -448,14 +446,13 @@ def main():
     chosen = trim.best_code(mean_errors)
 
     codes = sorted({trim.NOMINAL_CODE, chosen})
-    corner = Sample(root, folder, corner_header, netlist, None)
     if corner_header.read_text() == header.read_text():
         # the corner is the typical corner with the same draw, whose points were run already
         print("corner run: the corner's header is the typical one, so its points are the typical runs'")
-        volts = typical_volts
-        corner.monitor = typical.monitor
+        volts, corner = typical_volts, typical
     else:
-        corner.start = settled_state(root, folder, "corner", corner_header, netlist, states)
+        corner_start = settled_state(root, folder, "corner", corner_header, netlist, states)
+        corner = Sample(root, folder, corner_header, netlist, corner_start)
         volts = corner.measure("corner", [(code, load) for code in codes for load in LOADS_UA])
     errors = errors_by_code(volts, codes)
     if not math.isclose(typical.monitor, corner.monitor, rel_tol=1e-9, abs_tol=1e-15):
