@@ -833,7 +833,8 @@ VIN-ramp and EN-pulse benches end once their figures are decided, a few microsec
 rises, and a run in which PGOOD never rises goes to its full length and fails. The shutdown,
 quiescent-current, system and clock-stop benches keep their fixed windows. The DVDD benches scale
 their clock source by DVDD, as a driver on DVDD would, where a buffer on DVDD first gave edges of
-0.2 ns that took two thirds of their run time.
+0.2 ns that took two thirds of their time points (dvdd bench at tt, extracted core, through
+``signoff sim``).
 
 The DVDD bench with EN high shows the analog side of the power-up reset. Its sequencer runs in
 Icarus through d_cosim, whose state does not follow DVDD, so the logic side is the reset test of

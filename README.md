@@ -96,8 +96,8 @@ configuration in `signoff/`:
 
     make test
 
-A whole `make test` took 129 CPU-minutes, 22 minutes on 8 cores, in the clean-clone run of
-`.ci/run` at commit 0b2483b (user and system time).
+A whole `make test` took 119 CPU-minutes, 20.5 minutes on 8 cores, in the clean-clone run of
+`.ci/run` at commit 6fb5b83 (user and system time).
 
 `make crossings` runs the block benches at the crossings that the specification's ranges allow,
 and `make ramps` the 1 ms VIN ramp at every corner, both outside CI. `make model-speed` times the
