@@ -36,9 +36,9 @@ rtrim0 trim0 0 1k
 * The sequencer's bridges switch at half of the nominal dvdd, not of the ramping supply, and its
 * state does not follow dvdd. EN is held low while dvdd is below its range, so the asynchronous
 * reset keeps the logic in the state that a sequencer powered up with EN low would be in.
-xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood ph1 ph2 filt
 + matlo_seqd
-xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok
 + matlo_core
 xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 .include $ROOT/benches/include/load.inc
@@ -47,7 +47,7 @@ xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vin) v(vout) v(pgood) v(dvdd) v(en) i(vin) v(xcore.xloop.env) v(xcore.xloop.ben)
-+ v(xcore.xloop.runv) v(xcore.xloop.bad)
++ v(xcore.xloop.runv) v(xcore.xloop.bad) v(xcore.xloop.filtvb) v(xcore.xloop.ph1v) v(xcore.xloop.ph2v)
 
 * run until pgood rises on the second wake, then 6 us more for the settled output
 let t_stop = 195u
@@ -99,7 +99,11 @@ meas tran run_off find v(xcore.xloop.runv) at=120u
 meas tran bad_off find v(xcore.xloop.bad) at=120u
 meas tran vin_level find v(vin) at=120u
 let low = 0.1*vin_level
+meas tran bypass_off find v(xcore.xloop.filtvb) at=120u
+meas tran ph1_off find v(xcore.xloop.ph1v) at=120u
+meas tran ph2_off find v(xcore.xloop.ph2v) at=120u
 let safe_ok = (env_off lt low) and (ben_off lt low) and (run_off lt low) and (bad_off gt vin_level - low)
+let safe_ok = safe_ok and (bypass_off gt vin_level - low) and (ph1_off lt low) and (ph2_off lt low)
 echo "safe_ok = $&safe_ok"
 meas tran v_off find v(vout) at=120u
 let vout_off_mv = v_off*1e3

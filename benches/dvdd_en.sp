@@ -35,9 +35,9 @@ rtrim0 trim0 0 1k
 * The bridges switch at half of the nominal dvdd and the sequencer's state does not follow dvdd,
 * so this bench shows the analog side of the power-up reset: VIN_OK stays low until dvdd has
 * passed the level at which the cells work. The logic side is the Icarus reset test.
-xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood ph1 ph2 filt
 + matlo_seqd
-xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok
 + matlo_core
 xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 .include $ROOT/benches/include/load.inc

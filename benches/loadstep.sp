@@ -5,7 +5,7 @@ vin vin 0 {vdd}
 .param settling=1
 .param code=4
 .include $ROOT/benches/include/static.inc
-xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok matlo_core
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok matlo_core
 
 * nmos mirror load: 0.1 to 1 mA and back, then 0 to 2 mA and back, each edge 1 us
 iload_ref 0 load_gate pwl(0 0.1m 60u 0.1m 61u 1m 100u 1m 101u 0.1m 140u 0.1m 141u 0 180u 0 181u 2m 220u 2m 221u 0)

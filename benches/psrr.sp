@@ -5,7 +5,7 @@ vin vin 0 dc {vdd} ac 1
 .param settling=1
 .param code=4
 .include $ROOT/benches/include/static.inc
-xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok matlo_core
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok matlo_core
 .include $ROOT/benches/include/load.inc
 
 .control

@@ -10,12 +10,13 @@ ren dvdd en 1k
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(pgood) v(dvdd)
+save v(vin) v(vout) v(pgood) v(dvdd) v(vref) v(xcore.xloop.vreff)
 
-* run until pgood is high, then 11 us more for the settled output
+* run until pgood is high, then 11 us more for the settled output and on to 100 us after it for
+* VREFF, which must hold VREF once the filter runs
 * VOUT settles for about 20 us after VIN stops rising (1 ms ramp at tt), so the run goes on to at
 * least 40 us after the ramp.
-let stop_time = ramp_time + 100u
+let stop_time = ramp_time + 200u
 let settled_from = ramp_time + 40u
 stop when v(pgood) > 0.8 when time > $&settled_from
 
@@ -23,19 +24,20 @@ stop when v(pgood) > 0.8 when time > $&settled_from
 * domain, which settles within nanoseconds. ngspice cannot find that point at ss_cold because the
 * VIN-good detector's sense nodes fall to subnormal floating-point values, which end in NaN.
 tran 1u $&stop_time uic
-let t_end = time[length(time) - 1] + 11u
+let t_end = time[length(time) - 1] + 101u
 if t_end < stop_time
   delete all
   stop when time > $&t_end
   resume
 end
 let t_end = time[length(time) - 1]
-let final_from = t_end - 10u
+let t_settled = t_end - 90u
+let final_from = t_settled - 10u
 
 let pgood_mid = v(pgood) - 0.5*v(dvdd)
 meas tran t_pgood when pgood_mid=0 rise=1
-meas tran v_final avg v(vout) from=$&final_from to=$&t_end
-meas tran v_peak max v(vout)
+meas tran v_final avg v(vout) from=$&final_from to=$&t_settled
+meas tran v_peak max v(vout) to=$&t_settled
 meas tran v_at_pgood find v(vout) at=t_pgood
 let overshoot = (v_peak - v_final)/v_final*100
 let pgood_error = (v_at_pgood - v_final)/v_final*100
@@ -43,5 +45,13 @@ let after_ramp = (t_pgood - ramp_time)*1e6
 echo "overshoot_pct = $&overshoot"
 echo "pgood_err_pct = $&pgood_error"
 echo "pgood_after_ramp_us = $&after_ramp"
+
+* VREFF against the VREF pin from the first good flag to 100 us after it
+let t_hold = t_pgood + 100u
+let vreff_error = v(xcore.xloop.vreff) - v(vref)
+meas tran error_high max vreff_error from=$&t_pgood to=$&t_hold
+meas tran error_low min vreff_error from=$&t_pgood to=$&t_hold
+let worst = (abs(error_high) + abs(error_low) + abs(abs(error_high) - abs(error_low)))/2*1e3
+echo "vreff_err_mv = $&worst"
 .endc
 .end

@@ -8,7 +8,7 @@ ren en_src en 1k
 .include $ROOT/benches/include/load.inc
 
 .control
-save v(en) v(pgood) v(dvdd) v(vout) v(run) v(pg_cmp)
+save v(en) v(pgood) v(dvdd) v(vout) v(run) v(pg_cmp) v(filt)
 
 * no step limit until VOUT nears the comparator's trip
 * nostepsizelimit lifts the 20 ns of tran 20n to a fiftieth of the run, and ngspice reads it again
@@ -36,7 +36,7 @@ end
 let running = time[length(time) - 1] lt 79e-6
 
 * no step limit until PGOOD rises, then on in steps of 2 us until VOUT moves by less than 0.5 uV
-* in one
+* in one, and for at least 6 us, which holds the bypass opening and the filter's first phases
 * The output still settles by up to 0.014% after PGOOD at ss_hot, with a time constant of about
 * 2 us. The last step then holds the final value to about 1 uV, the resolution of the measures.
 * If PGOOD never rises, the measures fail.
@@ -46,6 +46,7 @@ stop when v(pgood) > 0.5
 if running
   resume
 end
+let t_least = time[length(time) - 1] + 6e-6
 let moved = 1
 while moved gt 0.5e-6
   let running = time[length(time) - 1] lt 77e-6
@@ -57,6 +58,9 @@ while moved gt 0.5e-6
   if running
     resume
     let moved = abs(v(vout)[length(time) - 1] - v_last)
+    if time[length(time) - 1] lt t_least
+      let moved = 1
+    end
   end
 end
 let t_end = time[length(time) - 1]
@@ -83,5 +87,21 @@ let settle = (t_band - t_run)*1e6
 let margin = (t_pgood - t_band)*1e6
 echo "settle_us = $&settle"
 echo "count_margin_us = $&margin"
+
+* bypass opening at the good flag: VOUT within the 5 us after it, and PGOOD to the end
+let filt_mid = v(filt) - 0.5*v(dvdd)
+meas tran t_filt when filt_mid=0 rise=1
+let t_window = t_filt + 5u
+meas tran v_open find v(vout) at=t_filt
+meas tran v_open_high max v(vout) from=$&t_filt to=$&t_window
+meas tran v_open_low min v(vout) from=$&t_filt to=$&t_window
+let rise = v_open_high - v_open
+let fall = v_open - v_open_low
+let step = (rise + fall + abs(rise - fall))/2*1e3
+echo "bypass_step_mv = $&step"
+let t_after = t_pgood + 0.1u
+meas tran pgood_low min pgood_mid from=$&t_after to=$&t_end
+let held = pgood_low gt 0
+echo "pgood_held = $&held"
 .endc
 .end

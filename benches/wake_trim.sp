@@ -39,9 +39,9 @@ rtrim0 trim0_src trim0 1k
 .param offset={code == 0 ? -21.2e-3 : (code == 7 ? 14.2e-3 : 0)}
 voffset fbi fbo dc {offset}
 
-xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood ph1 ph2 filt
 + matlo_seqd
-xloop vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok fbo fbi
+xloop vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok fbo fbi
 + matlo_loop
 xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
 

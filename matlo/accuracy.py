@@ -154,6 +154,11 @@ def circuit(root, header, netlist, points, start):
         "ibias bias_supply bias_source 5u",
         "rbias bias_source ibias 1k",
         "",
+        "* reference filter bypassed",
+        "rph1 ph1 0 1k",
+        "rph2 ph2 0 1k",
+        "rfilt filt 0 1k",
+        "",
     ]
     if start is None:
         lines += [
@@ -191,7 +196,7 @@ def circuit(root, header, netlist, points, start):
         "",
         "xdut vin 0 dvdd vref ibias en bias_en run "
         + " ".join(f"sel{code}" for code in trim.CODES)
-        + " vout pg_cmp vin_ok matlo_core",
+        + " ph1 ph2 filt vout pg_cmp vin_ok matlo_core",
         "",
         "* the monitor comes last, so it takes its mismatch after every device of the core",
         "xmonitor 0 0 0 0 sg13_hv_nmos w=1u l=1u",
@@ -361,7 +366,7 @@ def settled_state(root, folder, label, header, netlist, states):
 
         # held while the operating point is found, which Newton's method from a mere guess missed
         # for some samples
-        return "\n".join(".ic" + line.removeprefix(".nodeset") for line in nodeset.nodesets(point)) + "\n"
+        return "\n".join(nodeset.initial_conditions(point)) + "\n"
 
     text = wake_deck(root, pathlib.Path("header"), pathlib.Path("netlist"), f"{name}.raw")
     lines, kept = states.log(digest(text, nominal, netlist, root / "spice/matlo_core.spice"), run)

@@ -67,14 +67,22 @@ def circuit_only(deck):
     return kept
 
 
-def main(raw, deck, out):
+def initial_conditions(point):
+    return [".ic" + line.removeprefix(".nodeset") for line in nodesets(point)]
+
+
+def main(raw, deck, out, kind="nodeset"):
+    """The settled circuit, with the point as .nodeset guesses or, for kind ic, as .ic values."""
+    guesses = {"nodeset": nodesets, "ic": initial_conditions}
+    if kind not in guesses:
+        raise RawError(f"unknown kind {kind!r}, not nodeset or ic")
     lines = circuit_only(pathlib.Path(deck).read_text())
-    lines += nodesets(last_point(pathlib.Path(raw).read_text())) + [".end", ""]
+    lines += guesses[kind](last_point(pathlib.Path(raw).read_text())) + [".end", ""]
     pathlib.Path(out).write_text("\n".join(lines))
 
 
 if __name__ == "__main__":
     try:
-        main(*sys.argv[1:4])
+        main(*sys.argv[1:5])
     except (RawError, OSError, TypeError) as error:
         sys.exit(f"nodeset: {error}")

@@ -44,3 +44,16 @@ def test_deck_without_settling_fails(tmp_path):
     deck.write_text("title\nrload vout 0 1k\n.end\n")
     with pytest.raises(nodeset.RawError):
         nodeset.main(CASES / "settle_small.raw", deck, tmp_path / "out.sp")
+
+
+def test_deck_takes_initial_conditions(tmp_path):
+    out = tmp_path / "settled.sp"
+    nodeset.main(CASES / "settle_small.raw", CASES / "settle_deck.sp", out, "ic")
+    text = out.read_text()
+    assert ".ic v(vout)=1.19925" in text and ".ic v(xcore.xloop.gate)=0.8534" in text
+    assert ".nodeset" not in text
+
+
+def test_unknown_kind_fails(tmp_path):
+    with pytest.raises(nodeset.RawError):
+        nodeset.main(CASES / "settle_small.raw", CASES / "settle_deck.sp", tmp_path / "out.sp", "guess")

@@ -3,7 +3,8 @@
 vdvdd dvdd 0 {dvdd}
 
 * reference and bias current, each through 1 kOhm
-vref_src vref_src 0 0.5
+* the reference comes up with VIN and holds 0.5 V from VIN = 1.2 V, as a bandgap on VIN would
+bref_src vref_src 0 v = 0.5*min(1, v(vin)/1.2)
 rref vref_src vref 1k
 iref 0 ibias_src 5u
 rbias_par ibias_src 0 10meg
@@ -24,8 +25,8 @@ rtrim2 dvdd trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
-xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood
+xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood ph1 ph2 filt
 + matlo_seqd
-xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vout pg_cmp vin_ok
+xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok
 + matlo_core
 xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1

@@ -37,3 +37,8 @@ vsel7 sel7_lvl 0 {code==7 ? dvdd : 0}
 * sequencer inputs as loads
 xload_pg pg_cmp_buf pg_cmp dvdd 0 sg13g2_buf_1
 xload_ok vin_ok_buf vin_ok dvdd 0 sg13g2_buf_1
+
+* reference filter bypassed: its phases and good flag held low through 1 kOhm
+rph1 ph1 0 1k
+rph2 ph2 0 1k
+rfilt filt 0 1k
