@@ -40,8 +40,9 @@ the clock uncertainty is 0.25 ns for setup and 0.05 ns for hold.
      - sg13g2_buf_2 (EN), sg13g2_inv_1 (VIN_OK, PG_CMP)
      - at most 10 ns from the pin, no hold check
      - asynchronous; each meets a synchroniser or an asynchronous clear, and PG_CMP also reaches
-       PGOOD through a gate. VIN_OK and PG_CMP come from small hv inverters on DVDD.
-   * - BIAS_EN, RUN, SEL[7:0], PGOOD
+       PGOOD through a gate and FILT, PH1 and PH2 through their registers' clears. VIN_OK and
+       PG_CMP come from small hv inverters on DVDD.
+   * - BIAS_EN, RUN, SEL[7:0], PGOOD, PH1, PH2, FILT
      - 10 fF
      - 0 to 5 ns
      - each output drives one sg13g2_buf_2 (about 3 fF); the buffer and the level shifter behind
@@ -63,9 +64,11 @@ Timing
 Each corner is timed in its own OpenROAD session, which reads the final database, that corner's
 Liberty file and the same constraints, propagates the clock and extracts the parasitics with the
 flow's OpenRCX rules. Both corners use that one set of rules, so the RC spread between corners is
-covered only by the 5% net derate. A session also checks the constraints (no unclocked register,
-no input or output without a delay, no unconstrained endpoint) and counts slew, capacitance and
-fanout violations.
+covered only by the 5% net derate. The session enables the registers' clear-to-output arcs, which
+OpenSTA skips by default. Without them, the fall of FILT, PH1 and PH2 with PG_CMP, and the clearing
+of every registered output by EN or VIN_OK, would not be timed. A session also checks the
+constraints (no unclocked register, no input or output without a delay, no unconstrained endpoint)
+and counts slew, capacitance and fanout violations.
 
 .. list-table::
    :header-rows: 1
@@ -75,18 +78,19 @@ fanout violations.
      - Hold slack (ns)
      - Slew, capacitance and fanout violations
    * - slow, 1.08 V, 125 C
-     - 4.577
-     - 0.371
+     - 2.927
+     - 0.365
      - 0
    * - fast, 1.32 V, -40 C
-     - 4.823
-     - 0.125
+     - 4.136
+     - 0.122
      - 0
 
-The setup slack of both corners is set by the 10 ns bound from PG_CMP to PGOOD less the 5 ns
-output delay. The hold slack of both corners is set by a short path between two registers,
-which the flow repaired to its 0.1 ns margin at the fast corner.
-The routed layout has 138 cells (fill excluded) with 2368 um\ :sup:`2` of cell area on a die of
-116 um by 116 um, no DRC marker after detailed routing and no antenna violation. The figures come
-from the routed layout with extracted parasitics (bench flow in ``signoff run
-signoff/matlo.toml`` on eight cores, which no analog corner changes).
+The setup slack of both corners is set by the 10 ns bound from VIN_OK to PH2 less the 5 ns
+output delay. That path passes the clear of the reset synchroniser and then the clear of PH2.
+The hold slack of both corners is set by a short path between two registers (droop to
+droop_sync), which the flow repaired to its 0.1 ns margin at the fast corner.
+The routed layout has 199 cells (fill excluded) with 3440 um\ :sup:`2` of cell area on a die of
+134 um by 134 um, no DRC marker after detailed routing and no antenna violation. The figures come
+from the routed layout with extracted parasitics (bench flow run alone by ``signoff sim
+signoff/matlo.toml flow`` on eight cores, which no analog corner changes).

@@ -7,6 +7,10 @@ read_liberty $::env(FLOW_LIB)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
+# OpenSTA skips clear-to-output arcs by default, which would leave FILT, PH1 and PH2 untimed
+# from PG_CMP. They are enabled so that the 10 ns bound from the pin reaches those outputs.
+set sta_preset_clear_arcs_enabled 1
+
 # parasitics from the flow's own extraction rules
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_RCX)

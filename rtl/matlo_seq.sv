@@ -9,11 +9,15 @@ module matlo_seq (
     output logic       bias_en,
     output logic       run,
     output logic [7:0] sel,
-    output logic       pgood
+    output logic       pgood,
+    output logic       ph1,
+    output logic       ph2,
+    output logic       filt
 );
 
     localparam int BIAS_CYCLES = 4;
     localparam int SETTLE_CYCLES = 28;
+    localparam int PHASE_CYCLES = 800;
 
     logic       arst_n;
     logic [1:0] rst_sync;
@@ -31,6 +35,7 @@ module matlo_seq (
     logic [5:0] count;
     logic       count_done;
     logic       restart;
+    logic [$clog2(PHASE_CYCLES)-1:0] phase_count;
 
     // reset synchroniser
     assign arst_n = en & vin_ok;
@@ -127,5 +132,25 @@ module matlo_seq (
             sel <= '0;
         else if (!bias_en)
             sel <= 8'b1 << trim;
+
+    // filter phases
+    // The phases share the clear of the good flag, which opens S1 and S2 on a droop even with
+    // the clock stopped. The count rests at zero while the flag is low, and the first PH1 comes
+    // one clock after FILT rises.
+    assign filt = good;
+
+    always_ff @(posedge clk or negedge good_clr_n)
+        if (!good_clr_n) begin
+            phase_count <= '0;
+            ph1 <= 1'b0;
+            ph2 <= 1'b0;
+        end else begin
+            ph1 <= good && phase_count == 0;
+            ph2 <= good && phase_count == 2;
+            if (!good || phase_count == PHASE_CYCLES - 1)
+                phase_count <= '0;
+            else
+                phase_count <= phase_count + 1'b1;
+        end
 
 endmodule

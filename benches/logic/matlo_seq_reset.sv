@@ -20,18 +20,23 @@ module matlo_seq_reset;
     logic [1:0] run;
     logic [7:0] sel [2];
     logic [1:0] pgood;
+    logic [1:0] ph1;
+    logic [1:0] ph2;
+    logic [1:0] filt;
 
     int unknown_outputs = 0;
-    logic [10:0] unknown [2] = '{11'b0, 11'b0};
+    logic [13:0] unknown [2] = '{14'b0, 14'b0};
     logic [1:0] pgood_seen = 2'b00;
-    logic [10:0] outputs;
+    logic [1:0] ph1_seen = 2'b00;
+    logic [13:0] outputs;
     string level;
 
     // scenario 0 with EN low through the ramp, scenario 1 with EN high
     for (genvar scenario = 0; scenario < 2; scenario++) begin : ramp
         matlo_seq dut (
             .clk, .en(en[scenario]), .vin_ok(vin_ok[scenario]), .pg_cmp(pg_cmp[scenario]), .trim,
-            .bias_en(bias_en[scenario]), .run(run[scenario]), .sel(sel[scenario]), .pgood(pgood[scenario])
+            .bias_en(bias_en[scenario]), .run(run[scenario]), .sel(sel[scenario]), .pgood(pgood[scenario]),
+            .ph1(ph1[scenario]), .ph2(ph2[scenario]), .filt(filt[scenario])
         );
 
         // detector enabled by EN, 3 us start-up
@@ -55,6 +60,9 @@ module matlo_seq_reset;
 
         always @(posedge pgood[scenario])
             pgood_seen[scenario] = 1'b1;
+
+        always @(posedge ph1[scenario])
+            ph1_seen[scenario] = 1'b1;
     end
 
     initial begin
@@ -75,7 +83,8 @@ module matlo_seq_reset;
     // VIN seen good after the ramp, EN of scenario 0 raised later, both EN lowered at the end
     initial begin
         #(IN_RANGE_NS / 2);
-        if ((^bias_en) !== 1'bx || (^run) !== 1'bx || (^sel[0]) !== 1'bx || (^sel[1]) !== 1'bx)
+        if ((^bias_en) !== 1'bx || (^run) !== 1'bx || (^sel[0]) !== 1'bx || (^sel[1]) !== 1'bx ||
+            (^ph1) !== 1'bx || (^ph2) !== 1'bx || (^filt) !== 1'bx)
             $fatal(1, "outputs already known before reset, so the test would not start from unknown registers");
         #(25000.0 - IN_RANGE_NS / 2);
         vin_good = 1'b1;
@@ -91,8 +100,9 @@ module matlo_seq_reset;
         #(CHECK_FROM_NS);
         while ($realtime < END_NS) begin
             for (int scenario = 0; scenario < 2; scenario++) begin
-                outputs = {bias_en[scenario], run[scenario], sel[scenario], pgood[scenario]};
-                for (int index = 0; index < 11; index++)
+                outputs = {bias_en[scenario], run[scenario], sel[scenario], pgood[scenario], ph1[scenario],
+                           ph2[scenario], filt[scenario]};
+                for (int index = 0; index < 14; index++)
                     if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
                         unknown[scenario][index] = 1'b1;
             end
@@ -101,11 +111,13 @@ module matlo_seq_reset;
 
         if (pgood_seen !== 2'b11)
             $fatal(1, "PGOOD did not rise after reset in both scenarios, so the wake was not covered");
+        if (ph1_seen !== 2'b11)
+            $fatal(1, "PH1 did not rise after reset in both scenarios, so the phases were not covered");
         for (int scenario = 0; scenario < 2; scenario++) begin
-            for (int index = 0; index < 11; index++)
+            for (int index = 0; index < 14; index++)
                 unknown_outputs += unknown[scenario][index];
             level = scenario ? "high" : "low";
-            $display("EN %s through the DVDD ramp: %0d of 11 output bits unknown after reset",
+            $display("EN %s through the DVDD ramp: %0d of 14 output bits unknown after reset",
                      level, $countones(unknown[scenario]));
         end
         $display("unknown_outputs = %0d", unknown_outputs);

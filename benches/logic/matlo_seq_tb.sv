@@ -4,6 +4,7 @@ module matlo_seq_tb;
 
     localparam real PERIOD = 1000.0;
     localparam real COUNT_NS = 28 * PERIOD;
+    localparam real PHASE_NS = 800 * PERIOD;
     localparam real LIMIT_NS = 20.0e6;
 
     logic       clk = 1'b0;
@@ -16,8 +17,11 @@ module matlo_seq_tb;
     logic       run;
     logic [7:0] sel;
     logic       pgood;
+    logic       ph1;
+    logic       ph2;
+    logic       filt;
 
-    matlo_seq dut (.clk, .en, .vin_ok, .pg_cmp, .trim, .bias_en, .run, .sel, .pgood);
+    matlo_seq dut (.clk, .en, .vin_ok, .pg_cmp, .trim, .bias_en, .run, .sel, .pgood, .ph1, .ph2, .filt);
     matlo_analog analog (.en, .bias_en, .run, .sel, .vin_ok, .pg_cmp);
 
     int checks = 0;
@@ -52,7 +56,8 @@ module matlo_seq_tb;
     endfunction
 
     function automatic logic outputs_low();
-        return bias_en === 1'b0 && run === 1'b0 && sel === 8'h00 && pgood === 1'b0;
+        return bias_en === 1'b0 && run === 1'b0 && sel === 8'h00 && pgood === 1'b0 &&
+               ph1 === 1'b0 && ph2 === 1'b0 && filt === 1'b0;
     endfunction
 
     // edge times
@@ -67,6 +72,12 @@ module matlo_seq_tb;
     real  t_cmp_fall = -1.0;
     real  t_sel = -1.0;
     real  t_unsettled = -1.0;
+    real  t_filt_rise = -1.0;
+    real  t_filt_fall = -1.0;
+    real  t_ph1_rise = -1.0;
+    real  t_ph2_rise = -1.0;
+    int   ph1_pulses = 0;
+    int   ph2_pulses = 0;
     logic pgood_seen = 1'b0;
 
     always @(posedge enabled) begin
@@ -80,6 +91,8 @@ module matlo_seq_tb;
     always @(posedge pg_cmp) t_cmp_rise = $realtime;
     always @(negedge pg_cmp) t_cmp_fall = $realtime;
     always @(sel) t_sel = $realtime;
+    always @(posedge filt) t_filt_rise = $realtime;
+    always @(negedge filt) t_filt_fall = $realtime;
 
     // every rise of PGOOD needs the count, the comparator and a settled VOUT
     always @(posedge pgood) if (monitor_on) begin
@@ -97,15 +110,55 @@ module matlo_seq_tb;
         pgood_seen = 1'b1;
     end
 
+    // Every PH1 comes one clock after FILT rises or 800 clocks after the last PH1, and every
+    // PH2 two clocks after its PH1. A phase ends one clock after it rose, or with FILT.
+    always @(posedge ph1) begin
+        ph1_pulses++;
+        if (monitor_on) begin
+            if (t_ph1_rise < t_filt_rise)
+                check($realtime - t_filt_rise == PERIOD,
+                      $sformatf("first PH1 %0.3f us after FILT, not one clock", ($realtime - t_filt_rise) / 1000.0));
+            else
+                check($realtime - t_ph1_rise == PHASE_NS && t_ph2_rise > t_ph1_rise,
+                      $sformatf("PH1 %0.3f us after the last PH1, not 800 clocks with one PH2 between",
+                                ($realtime - t_ph1_rise) / 1000.0));
+        end
+        t_ph1_rise = $realtime;
+    end
+
+    always @(posedge ph2) begin
+        ph2_pulses++;
+        if (monitor_on)
+            check($realtime - t_ph1_rise == 2.0 * PERIOD && t_ph2_rise < t_ph1_rise,
+                  $sformatf("PH2 %0.3f us after PH1, not two clocks or not its only PH2",
+                            ($realtime - t_ph1_rise) / 1000.0));
+        t_ph2_rise = $realtime;
+    end
+
+    task automatic check_phase_end(input real rise, input string name);
+        real fall;
+        fall = $realtime;
+        #1;
+        if (filt === 1'b1)
+            check(fall - rise == PERIOD, $sformatf("%s %0.3f us wide, not one clock", name, (fall - rise) / 1000.0));
+        else
+            check(t_filt_fall == fall, $sformatf("%s fell at %0.3f us, short of a clock, without FILT", name, fall / 1000.0));
+    endtask
+
+    always @(negedge ph1) if (monitor_on) check_phase_end(t_ph1_rise, "PH1");
+    always @(negedge ph2) if (monitor_on) check_phase_end(t_ph2_rise, "PH2");
+
     // Invariants are sampled 4 ns after each model step, and each episode of a violation is one
     // failure. A reset input must have been low for two samples, so a change by the stimulus in the
     // same time step cannot race the sample.
     logic reset_before = 1'b0;
-    logic violation [5];
-    logic violating [5] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
-    string invariant_names [5] = '{"PGOOD high with PG_CMP low", "an output high in reset",
-                                   "RUN high with BIAS_EN low", "an output unknown",
-                                   "SEL changed while running"};
+    localparam int INVARIANTS = 8;
+    logic violation [INVARIANTS];
+    logic violating [INVARIANTS] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
+    string invariant_names [INVARIANTS] = '{"PGOOD high with PG_CMP low", "an output high in reset",
+                                            "RUN high with BIAS_EN low", "an output unknown",
+                                            "SEL changed while running", "PH1 and PH2 high together",
+                                            "a phase high with FILT low", "FILT not equal to PGOOD"};
     logic [7:0] sel_before;
     logic running_before = 1'b0;
 
@@ -116,9 +169,12 @@ module matlo_seq_tb;
             violation[0] = pgood === 1'b1 && pg_cmp !== 1'b1;
             violation[1] = reset_before && !enabled && !outputs_low();
             violation[2] = run === 1'b1 && bias_en !== 1'b1;
-            violation[3] = (^{bias_en, run, sel, pgood}) === 1'bx;
+            violation[3] = (^{bias_en, run, sel, pgood, ph1, ph2, filt}) === 1'bx;
             violation[4] = running_before && run === 1'b1 && sel !== sel_before;
-            for (int index = 0; index < 5; index++) begin
+            violation[5] = ph1 === 1'b1 && ph2 === 1'b1;
+            violation[6] = (ph1 === 1'b1 || ph2 === 1'b1) && filt !== 1'b1;
+            violation[7] = filt !== pgood;
+            for (int index = 0; index < INVARIANTS; index++) begin
                 if (monitor_on && violation[index] && !violating[index]) begin
                     failures++;
                     $display("FAIL %s at %0.3f us: %s", case_name, $realtime / 1000.0, invariant_names[index]);
@@ -188,7 +244,7 @@ module matlo_seq_tb;
               $sformatf("RUN %0.3f us after BIAS_EN, not 4 cycles", (t_run - t_bias) / 1000.0));
         check(sel === 8'b1 << code, $sformatf("SEL is %b for code %0d", sel, code));
         check(t_sel == t_bias, $sformatf("SEL set at %0.3f us, not with BIAS_EN at %0.3f us", t_sel / 1000.0, t_bias / 1000.0));
-        check(pgood === 1'b0, "PGOOD high at RUN");
+        check(pgood === 1'b0 && filt === 1'b0, "PGOOD or FILT high at RUN");
     endtask
 
     // whole wake with the comparator before or after the count
@@ -203,6 +259,8 @@ module matlo_seq_tb;
         check(t_pgood_rise == expected,
               $sformatf("PGOOD %0.3f us after RUN, expected %0.3f us", (t_pgood_rise - t_run) / 1000.0,
                         (expected - t_run) / 1000.0));
+        check(filt === 1'b1 && t_filt_rise == t_pgood_rise && t_filt_rise > t_run,
+              $sformatf("FILT rose at %0.3f us, PGOOD at %0.3f us", t_filt_rise / 1000.0, t_pgood_rise / 1000.0));
         check(analog.vout > 0.99 * 1.2 && analog.vout < 1.01 * 1.2,
               $sformatf("VOUT at %0.4f V when PGOOD rose at code %0d", analog.vout, code));
     endtask
@@ -216,8 +274,13 @@ module matlo_seq_tb;
         check(t_cmp_fall >= onset && t_pgood_fall == t_cmp_fall,
               $sformatf("PGOOD fell at %0.3f us, PG_CMP at %0.3f us", t_pgood_fall / 1000.0, t_cmp_fall / 1000.0));
         check(pgood === 1'b0, "PGOOD high right after the droop");
+        check(t_filt_fall == t_cmp_fall && filt === 1'b0 && ph1 === 1'b0 && ph2 === 1'b0,
+              $sformatf("FILT fell at %0.3f us, PG_CMP at %0.3f us", t_filt_fall / 1000.0, t_cmp_fall / 1000.0));
         wait_pgood(50.0e3);
         check(pgood === 1'b1, "PGOOD never returned after the droop");
+        check(t_filt_rise == t_pgood_rise && t_filt_rise - t_filt_fall >= COUNT_NS,
+              $sformatf("FILT back %0.3f us after it fell, PGOOD at %0.3f us", (t_filt_rise - t_filt_fall) / 1000.0,
+                        (t_pgood_rise - t_filt_fall) / 1000.0));
         check(t_pgood_rise - t_cmp_rise >= COUNT_NS && t_pgood_rise - t_cmp_fall <= COUNT_NS + 7.0 * PERIOD,
               $sformatf("PGOOD back %0.3f us after PG_CMP, not after a new count", (t_pgood_rise - t_cmp_rise) / 1000.0));
         $display("%s, %0.0f ns long: PGOOD back %0.3f us after the comparator", label, duration_ns,
@@ -238,14 +301,17 @@ module matlo_seq_tb;
         dut.bias_en = $dist_uniform(seed, 0, 1);
         dut.run = $dist_uniform(seed, 0, 1);
         dut.sel = $dist_uniform(seed, 0, 255);
+        dut.phase_count = $dist_uniform(seed, 0, 1023);
+        dut.ph1 = $dist_uniform(seed, 0, 1);
+        dut.ph2 = $dist_uniform(seed, 0, 1);
     endtask
 
     real level;
     real delays [5] = '{100.0, 300.0, 500.0, 700.0, 900.0};
     real slews [3] = '{0.1, 0.065, 0.12};
     string reset_name;
-    string state_names [6] = '{"the synchroniser", "BIAS", "SETTLE", "the wait for the comparator", "GOOD",
-                               "the count after a droop"};
+    string state_names [8] = '{"the synchroniser", "BIAS", "SETTLE", "the wait for the comparator", "GOOD",
+                               "the count after a droop", "PH1", "PH2"};
 
     initial begin
         #2000;
@@ -309,9 +375,12 @@ module matlo_seq_tb;
         #20;
         check(t_cmp_fall > t_pgood_rise && t_pgood_fall == t_cmp_fall,
               $sformatf("PGOOD fell at %0.3f us, PG_CMP at %0.3f us", t_pgood_fall / 1000.0, t_cmp_fall / 1000.0));
+        check(t_filt_fall == t_cmp_fall && filt === 1'b0,
+              $sformatf("FILT fell at %0.3f us with the clock stopped, PG_CMP at %0.3f us", t_filt_fall / 1000.0,
+                        t_cmp_fall / 1000.0));
         #20000;
-        check(pg_cmp === 1'b1 && pgood === 1'b0 && t_pgood_rise < t_pgood_fall,
-              "PGOOD returned with the clock stopped");
+        check(pg_cmp === 1'b1 && pgood === 1'b0 && t_pgood_rise < t_pgood_fall && filt === 1'b0,
+              "PGOOD or FILT returned with the clock stopped");
         level = $realtime;
         clock_on = 1'b1;
         wait_pgood(50.0e3);
@@ -342,7 +411,7 @@ module matlo_seq_tb;
         shut_down();
 
         for (int reset_input = 0; reset_input < 2; reset_input++)
-            for (int state = 0; state < 6; state++) begin
+            for (int state = 0; state < 8; state++) begin
                 reset_name = reset_input ? "VIN_OK" : "EN";
                 case_name = $sformatf("%s low in %s", reset_name, state_names[state]);
                 trim = 3'd4;
@@ -377,12 +446,22 @@ module matlo_seq_tb;
                         #5000;
                         check(pgood === 1'b1, "not in GOOD");
                     end
-                    default: begin
+                    5: begin
                         wait_pgood(80.0e3);
                         #5000;
                         analog.droop(0.1, 200.0);
                         #10000;
                         check(pgood === 1'b0 && pg_cmp === 1'b1, "not in the count after a droop");
+                    end
+                    6: begin
+                        wait_pgood(80.0e3);
+                        #1500;
+                        check(ph1 === 1'b1, "not in PH1");
+                    end
+                    default: begin
+                        wait_pgood(80.0e3);
+                        #3500;
+                        check(ph2 === 1'b1, "not in PH2");
                     end
                 endcase
                 if (reset_input) begin
@@ -406,6 +485,52 @@ module matlo_seq_tb;
                       "wake after the reset out of order");
                 shut_down();
             end
+
+        case_name = "stopped clock in PH1";
+        wake(4, 0.1);
+        for (int steps = 0; ph1 !== 1'b1 && steps < 1000; steps++)
+            #10;
+        clock_on = 1'b0;
+        #5000;
+        check(ph1 === 1'b1 && ph2 === 1'b0 && filt === 1'b1, "PH1 not held by the stopped clock");
+        analog.droop(0.1, 300.0);
+        #20;
+        check(t_filt_fall == t_cmp_fall && filt === 1'b0 && ph1 === 1'b0 && ph2 === 1'b0,
+              $sformatf("PH1 or FILT still high %0.3f us after PG_CMP fell with the clock stopped",
+                        ($realtime - t_cmp_fall) / 1000.0));
+        #5000;
+        clock_on = 1'b1;
+        wait_pgood(50.0e3);
+        check(pgood === 1'b1 && filt === 1'b1, "PGOOD or FILT never returned after the clock restarted");
+        #5000;
+        shut_down();
+
+        case_name = "phase train";
+        wake(4, 0.1);
+        ph1_pulses = 0;
+        ph2_pulses = 0;
+        #(3.0 * PHASE_NS + 50.0 * PERIOD);
+        check(ph1_pulses == 4 && ph2_pulses == 4,
+              $sformatf("%0d PH1 and %0d PH2 pulses in 3 filter periods after FILT, not 4 and 4", ph1_pulses, ph2_pulses));
+        $display("phase train: %0d PH1 and %0d PH2 pulses in %0.1f us after FILT", ph1_pulses, ph2_pulses,
+                 ($realtime - t_filt_rise) / 1000.0);
+        for (int steps = 0; ph1 !== 1'b1 && steps < 100000; steps++)
+            #10;
+        #500;
+        check(ph1 === 1'b1, "not in PH1");
+        droop_and_recover(200.0, "droop in PH1");
+        for (int steps = 0; ph1 !== 1'b1 && steps < 100000; steps++)
+            #10;
+        #1500;
+        check(ph1 === 1'b0 && ph2 === 1'b0, "not between PH1 and PH2");
+        droop_and_recover(200.0, "droop between PH1 and PH2");
+        ph2_pulses = 0;
+        #(10.0 * PERIOD);
+        check(ph2_pulses == 1, $sformatf("%0d PH2 pulses after the droop, not one", ph2_pulses));
+        ph1_pulses = 0;
+        #(PHASE_NS);
+        check(ph1_pulses == 1, $sformatf("%0d PH1 pulses in the filter period after the droop, not one", ph1_pulses));
+        shut_down();
 
         case_name = "trim change while running";
         wake(4, 0.1);
@@ -460,7 +585,7 @@ module matlo_seq_tb;
         shut_down();
 
         // each invariant counts as one check
-        checks += 5;
+        checks += INVARIANTS;
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish(0);
