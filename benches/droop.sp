@@ -12,7 +12,7 @@ xload_ref load_gate load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 
 .control
-save v(vout) v(pgood) v(pg_cmp) v(dvdd) v(filt) v(vref) v(xcore.xloop.vreff)
+save v(vout) v(pgood) v(pg_cmp) v(dvdd) v(filt) v(vref_src) v(xcore.xloop.vreff)
 
 * no step limit until VOUT nears the comparator's trip
 set nostepsizelimit
@@ -77,7 +77,9 @@ meas tran t_drop when pgood_mid=0 fall=1
 meas tran t_return when pgood_mid=0 rise=2
 meas tran t_closed when filt_mid=0 fall=1
 let t_window = t_return + 10u
-let vreff_error = v(xcore.xloop.vreff) - v(vref)
+* the reference is taken at its source, ahead of the pin's 1 kOhm, which the bypass's gate charge
+* kicks by about 15 mV for a nanosecond as it opens
+let vreff_error = v(xcore.xloop.vreff) - v(vref_src)
 meas tran error_high max vreff_error from=$&t_return to=$&t_window
 meas tran error_low min vreff_error from=$&t_return to=$&t_window
 let worst = (abs(error_high) + abs(error_low) + abs(abs(error_high) - abs(error_low)))/2*1e3

@@ -1,4 +1,4 @@
-matlo: output noise from 10 Hz to 100 kHz at 1 mA, noiseless reference
+matlo: output noise from 10 Hz to 100 kHz at 1 mA, with the reference filter's own noise as an estimate
 
 .include $ROOT/benches/include/core.inc
 vin vin 0 {vdd}
@@ -7,6 +7,29 @@ vin vin 0 {vdd}
 .include $ROOT/benches/include/static.inc
 xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok matlo_core
 .include $ROOT/benches/include/load.inc
+
+* reference filter alone, with S1 closed and the bypass open, as it samples the pin
+vsample sample_source 0 dc 0.5 ac 1
+rsample sample_source sample_pin 1k noisy=0
+rsample_ph1 vin sample_ph1 1k
+rsample_ph1b sample_ph1b 0 1k
+rsample_ph2 sample_ph2 0 1k
+rsample_ph2b vin sample_ph2b 1k
+rsample_filtb sample_filtb 0 1k
+vsample_hold sample_vreff 0 0.5
+xsample sample_pin sample_vreff 0 sample_ph1 sample_ph1b sample_ph2 sample_ph2b sample_filtb matlo_refilt
+
+* reference filter alone, every switch open, with X and VREFF driven by ac currents for C1 and C2
+vcaps caps_source 0 0.5
+rcaps caps_source caps_pin 1k noisy=0
+rcaps_ph1 caps_ph1 0 1k
+rcaps_ph1b vin caps_ph1b 1k
+rcaps_ph2 caps_ph2 0 1k
+rcaps_ph2b vin caps_ph2b 1k
+rcaps_filtb caps_filtb 0 1k
+xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb matlo_refilt
+icaps_x 0 xcaps.x dc 0 ac 0
+icaps_vreff 0 caps_vreff dc 0 ac 0
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
@@ -17,9 +40,31 @@ set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp
 source settled.sp
-noise v(vout) iload_ref dec 20 10 100k
+* the regulator with the bypass closed, referred to the reference source for the loop's transfer
+op
+alter @vref_src[acmag] = 1
+noise v(vout) vref_src dec 20 10 100k
+setplot noise1
+wrdata loop_noise.txt onoise_spectrum inoise_spectrum
 setplot noise2
 let total = onoise_total*1e6
-echo "vout_uvrms = $&total"
+echo "loop_uvrms = $&total"
+
+* node X with S1 closed, to well past S1's bandwidth with C1
+noise v(xsample.x) vsample dec 10 0.1 10g
+setplot noise3
+wrdata sample_noise.txt onoise_spectrum inoise_spectrum
+setplot noise4
+let total = onoise_total*1e6
+echo "sample_uvrms = $&total"
+
+* C1 and C2 from their admittance at 1 kHz
+alter @icaps_x[acmag] = 1
+alter @icaps_vreff[acmag] = 1
+ac lin 1 1k 1k
+let c_one = 1e15/(2*pi*1e3*mag(v(xcaps.x)))
+let c_two = 1e12/(2*pi*1e3*mag(v(caps_vreff)))
+echo "filter_c1_ff = $&c_one"
+echo "filter_c2_pf = $&c_two"
 .endc
 .end

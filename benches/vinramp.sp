@@ -10,7 +10,7 @@ ren dvdd en 1k
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(pgood) v(dvdd) v(vref) v(xcore.xloop.vreff)
+save v(vin) v(vout) v(pgood) v(dvdd) v(vref_src) v(xcore.xloop.vreff)
 
 * run until pgood is high, then 11 us more for the settled output and on to 100 us after it for
 * VREFF, which must hold VREF once the filter runs
@@ -46,9 +46,11 @@ echo "overshoot_pct = $&overshoot"
 echo "pgood_err_pct = $&pgood_error"
 echo "pgood_after_ramp_us = $&after_ramp"
 
-* VREFF against the VREF pin from the first good flag to 100 us after it
+* VREFF against the reference from the first good flag to 100 us after it
+* The reference is taken at its source, ahead of the pin's 1 kOhm, because the bypass's gate
+* charge kicks the pin by about 15 mV for a nanosecond as it opens.
 let t_hold = t_pgood + 100u
-let vreff_error = v(xcore.xloop.vreff) - v(vref)
+let vreff_error = v(xcore.xloop.vreff) - v(vref_src)
 meas tran error_high max vreff_error from=$&t_pgood to=$&t_hold
 meas tran error_low min vreff_error from=$&t_pgood to=$&t_hold
 let worst = (abs(error_high) + abs(error_low) + abs(abs(error_high) - abs(error_low)))/2*1e3
