@@ -1,7 +1,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := matlo_bias matlo_bbgen matlo_ota matlo_pass matlo_pgcomp matlo_vgood matlo_ls
+CELLS := matlo_bias matlo_bbgen matlo_ota matlo_pass matlo_pgcomp matlo_vgood matlo_ls matlo_refilt
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists schematics rtl layout layout-png test system crossings ramps plots clean
@@ -60,7 +60,7 @@ test: all
 	done
 
 # shortest block benches at the crossings the ranges allow, outside CI
-BLOCK_BENCHES := bias bbgen ota pass pgtrip pgcomp vgood ls
+BLOCK_BENCHES := bias bbgen ota pass pgtrip pgcomp vgood ls refilt
 CROSSINGS := signoff/crossings/matlo_crossings.toml
 crossings: all
 	@mkdir -p build/crossings

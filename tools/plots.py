@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots: reruns four benches at tt with their vectors written out, and draws them."""
+"""Datasheet plots: reruns the benches at tt with their vectors written out, and draws them."""
 import os
 import pathlib
 import subprocess
+import sys
 
 import matplotlib
 
@@ -41,6 +42,26 @@ def rerun(bench, sweep, folder, lines):
     return run
 
 
+def bench_run(bench):
+    out = WORK / bench
+    command = ["signoff", "sim", "signoff/matlo.toml", bench, "--corner", "tt", "--out", str(out)]
+    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    return out / "spec" / bench / "tt"
+
+
+def refilt():
+    offset, values = columns(bench_run("refilt") / "refilt_charge.txt")
+    figure, axis = plt.subplots(figsize=(4.5, 3))
+    axis.plot(offset, values[:, 0], marker="o")
+    axis.axhline(0, color="grey", linewidth=0.8)
+    axis.axvline(0, color="grey", linewidth=0.8)
+    axis.set(xlabel="VREFF less VREF (mV)", ylabel="fC", title="charge into VREFF per fs period, tt (bench refilt)")
+    axis.title.set_fontsize(9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "refilt_charge_tt.png", dpi=90)
+
+
 def columns(path):
     data = np.loadtxt(path)
     return data[:, 0], data[:, 1::2]
@@ -48,6 +69,7 @@ def columns(path):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    refilt()
     runs = {bench: rerun(bench, *spec) for bench, spec in RUNS.items()}
 
     time, values = columns(runs["wake"] / "wake.txt")
@@ -100,4 +122,9 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    # "refilt" alone redraws only the filter's plot, which needs no other bench
+    if sys.argv[1:] == ["refilt"]:
+        OUT.mkdir(parents=True, exist_ok=True)
+        refilt()
+    else:
+        main()
