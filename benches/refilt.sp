@@ -107,19 +107,15 @@ foreach delta -0.01 0 0.01
   let index = index + 1
 end
 
-* settling of C1 through S1 and S2, from the run at vref plus 10 mV
+* settling of C1 through S1 and S2, from the run at vref plus 10 mV: the area under the
+* settling error over its first step, which a failed crossing cannot void
+meas tran x_held find v(xdut.x) at=809.9u
 meas tran a_final find v(xdut.a) at=810.9u
-meas tran x_final find v(xdut.x) at=812.9u
-let s1_near = a_final + 10m*exp(-1)
-let s1_far = a_final + 10m*exp(-3)
-let s2_near = x_final - 10m*exp(-1)
-let s2_far = x_final - 10m*exp(-3)
-meas tran t_s1_near when v(xdut.x)=$&s1_near fall=1 td=810u
-meas tran t_s1_far when v(xdut.x)=$&s1_far fall=1 td=810u
-meas tran t_s2_near when v(xdut.x)=$&s2_near rise=1 td=812u
-meas tran t_s2_far when v(xdut.x)=$&s2_far rise=1 td=812u
-let taus[0] = (t_s1_far - t_s1_near)/2
-let taus[1] = (t_s2_far - t_s2_near)/2
+meas tran s1_area integ v(xdut.x) from=810u to=810.9u
+meas tran x_sampled find v(xdut.x) at=811.9u
+meas tran s2_area integ v(xdut.x) from=812u to=812.9u
+let taus[0] = (s1_area - a_final*0.9e-6)/(x_held - a_final)
+let taus[1] = (s2_area - vholds[2]*0.9e-6)/(x_sampled - vholds[2])
 
 * zero of the charge with vreff at vref, at vin 1.5 and 2.0 V
 let c1 = (charges[0] - charges[2])/(vholds[2] - vholds[0])
