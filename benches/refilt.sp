@@ -35,7 +35,7 @@ xls1 ph1_in dvdd vin 0 0 ph1 ph1b matlo_ls
 xls2 ph2_in dvdd vin 0 0 ph2 ph2b matlo_ls
 xls3 filt_in dvdd vin 0 0 filt filtb matlo_ls
 
-xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb matlo_refilt
+xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb filt matlo_refilt
 
 * x floats with every switch open, and the operating point fails without a start value
 .ic v(xdut.x)={vref}
@@ -43,7 +43,7 @@ xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb matlo_refilt
 * vreff held, with a start value and a slow step for the bypass and C2 run
 vhold vreff 0 pwl(0 {vbegin} {tbegin} {vbegin} {tbegin+1u} {vhold} {tstep} {vhold} {tstep+10u} {vhold+dstep})
 
-.save i(vhold) v(vref_src) v(dvdd) v(vref) v(vreff) v(xdut.a) v(xdut.x)
+.save i(vhold) i(vvin) v(vref_src) v(dvdd) v(vref) v(vreff) v(xdut.a) v(xdut.x)
 
 .control
 set num_threads=1
@@ -60,6 +60,7 @@ let drifts = vector(3)
 let vholds = vector(3)
 let charges = vector(3)
 let pins = vector(3)
+let supplies = vector(3)
 let zeros = vector(2)
 let taus = vector(2)
 let index = 0
@@ -85,6 +86,9 @@ let vref_value = v(vref_src)[0]
 let dvdd_value = v(dvdd)[0]
 
 * charge per period at the corner's vin, after a first period that sets the state
+* The charge is integrated across the second period's edges alone, and the leak of the quiet
+* 800 us is taken from the operating point's current. Integrated through the quiet time, the
+* offset moved by 30 to 50 uV with the time step, on currents of femtoamperes.
 alterparam tph=10u
 alterparam filt_rest=$&dvdd_value
 alterparam tfilt=1
@@ -96,7 +100,9 @@ foreach delta -0.01 0 0.01
   alterparam vbegin=$&held
   reset
   tran 1n 1.2m 0 1u
-  meas tran q_period integ i(vhold) from=400u to=1.2m
+  meas tran q_edges integ i(vhold) from=809u to=822u
+  meas tran i_quiet find i(vhold) at=0
+  let q_period = q_edges + i_quiet*800e-6
   meas tran v_pin find v(vref) at=400u
   meas tran x_begin find v(xdut.x) at=20u
   meas tran x_end find v(xdut.x) at=800u
@@ -104,6 +110,8 @@ foreach delta -0.01 0 0.01
   let vholds[index] = v(vreff)[0]
   let charges[index] = q_period
   let pins[index] = v_pin
+  meas tran q_vin integ i(vvin) from=400u to=1.2m
+  let supplies[index] = q_vin
   let index = index + 1
 end
 
@@ -126,7 +134,9 @@ foreach supply 1.5 2.0
   alterparam vdd=$supply
   reset
   tran 1n 1.2m 0 1u
-  meas tran q_supply integ i(vhold) from=400u to=1.2m
+  meas tran q_edges integ i(vhold) from=809u to=822u
+  meas tran i_quiet find i(vhold) at=0
+  let q_supply = q_edges + i_quiet*800e-6
   meas tran v_pin find v(vref) at=400u
   let zeros[index] = v(vreff)[0] - v_pin + q_supply/c1
   let index = index + 1
@@ -146,6 +156,7 @@ let s1_tau_ns = taus[0]*1e9
 let s2_tau_ns = taus[1]*1e9
 let zero_1v5 = zeros[0]*1e6
 let zero_2v0 = zeros[1]*1e6
+let iq_filter = -supplies[1]/800e-6*1e6
 echo "c1_ff = $&c1_ff"
 echo "c2_pf = $&c2_pf"
 echo "corner_hz = $&corner"
@@ -158,6 +169,7 @@ echo "s1_tau_ns = $&s1_tau_ns"
 echo "s2_tau_ns = $&s2_tau_ns"
 echo "sb_ron_kohm = $&ron_kohm"
 echo "sb_open_uv = $&open_uv"
+echo "filter_iq_ua = $&iq_filter"
 
 * charge against vreff, for the datasheet
 setplot new
