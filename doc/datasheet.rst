@@ -1211,11 +1211,12 @@ applies to a copy of the project before it reruns the row named here.
        36.02 dB, so ``model_psrr`` follows the fault (-0.05 dB either way)
    * - ``cc_to_vss``
      - Cc returned to VSS instead of VOUT, so the poles no longer split
-     - row ``noise_corners``: 548 uVrms at ff_hot against 60 uVrms (37.8 to 548 uVrms over the
-       four corners). The loop oscillates through the bench's settling transient, and the
-       operating-point search from its last point fails at ff_hot and lands at VOUT = 0.69 V,
-       where the noise is 548 uVrms. A search that converges finds the regulating point at 51 to
-       55 uVrms, so the catch rests on the search path, which is an open item. With the entry naming
+     - row ``noise_settle``: VOUT moves 906, 311, 28.0 and 1238 mV peak to peak over the last
+       10 us of the noise bench's settling transient at tt, ss_cold, ss_hot and ff_hot, against
+       at most 4000 uV (the clean core moves 13.1 to 588 uV). The loop oscillates through the
+       settle, and at ss_hot it rings down at about 300 kHz. The noise rows depend on the
+       operating-point search after the settle, and under the fault they pass at three corners
+       (37.8 to 58.4 uVrms) and fail at ff_hot only (548 uVrms). With the entry naming
        the phase margin row instead, a clean-clone CI run at commit 8db3f88 measured phase margins
        down to -10.5 deg under the same fault; that row takes sixteen runs where this one takes four
    * - ``pgood_from_count``
@@ -1228,8 +1229,6 @@ applies to a copy of the project before it reruns the row named here.
 Open items
 ----------
 
-Every part of the specification is built. ``signoff/pending`` holds two items. The long vgood
+Every part of the specification is built. ``signoff/pending`` holds one item. The long vgood
 bench stopped in one of 20 mismatch samples at ff_hot in an earlier run (sample 9, as BAD fell),
-and no row samples that bench now. The stall is not mended. The Cc fault is caught by the noise
-row only because the operating-point search after its oscillating settle fails (see the planted
-faults above), and a noise bench that fails when its settle has not settled is not yet written.
+and no row samples that bench now. The stall is not mended.

@@ -281,18 +281,48 @@ converged after the rejected one. Limits of 100 ns and 200 ns failed at the same
 fall at the same time from a plain time condition passed. The bench now runs with steps of up to
 50 ns and crosses each edge of the EN pulse in steps of 20 ns.
 
-Catch of the Cc fault by the noise row
---------------------------------------
+Catch of the Cc fault by the noise bench
+----------------------------------------
 
 With Cc returned to VSS the loop oscillates through the noise bench's settling transient (VOUT at
 50 us is 1.48, 1.07, 1.20 and 0.84 V at tt, ss_cold, ss_hot and ff_hot), so the ``.nodeset``
 taken from its last point is a snapshot of that oscillation. With 20 ns steps the operating-point
 search from it fails at ff_hot, and ngspice's transient operating point finds VOUT at 0.69 V,
 where the noise is 548 uVrms. With 0.2 us steps the search converges at once to the regulating
-equilibrium at 1.199 V, whose noise is at most 55.1 uVrms at any corner, so the fault passes. The
-noise bench keeps its 20 ns steps. The catch rests on the path of the search and not on the
-loop's noise, so it is weaker than it looks; a bench that fails when its settling transient has
-not settled would catch the fault at its cause.
+equilibrium at 1.199 V, whose noise is at most 55.1 uVrms at any corner, so the fault passes. A
+catch by the noise row therefore rested on the path of the search and not on the loop.
+
+The noise bench now also prints VOUT's peak-to-peak over the last 10 us of its settling transient
+(``settle_pp_uv``), long enough to hold a full period of an oscillation at 100 kHz, and row
+``noise_settle`` bounds it at 4000 uV at every corner at 1 mA. The fault's entry names that row.
+The transient keeps its 20 ns steps and now stores its output from 40 us on the 0.2 us grid
+(``option interp``), so the raw file for the ``.nodeset`` stays small. The settled point and both
+noise rows read as before (39.02 uVrms at tt on the clean core, 58.38 uVrms at tt under the
+fault). The measure runs after the raw file is written, because a result taken before it is
+written out as a node and comes back as a ``.nodeset``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clean core
+     - Cc fault
+   * - tt
+     - 16.3 uV
+     - 906 mV
+   * - ss_cold
+     - 40.7 uV
+     - 311 mV
+   * - ss_hot
+     - 588 uV
+     - 28.0 mV
+   * - ff_hot
+     - 13.1 uV
+     - 1238 mV
+
+The clean core's largest figure, at ss_hot, is the tail of its wake, still creeping by 0.6 mV
+towards 1.1987 V at 40 us. At ss_hot the faulted loop rings down at about 300 kHz instead of
+oscillating on, and still moves 28 mV in the window.
 
 Operating points of the accuracy samples from a settled guess
 -------------------------------------------------------------

@@ -124,6 +124,5 @@ build/flow/. `make plots` installs the project's plotting extra (matplotlib and 
 | doc/ | datasheet, design review, design failures, layout descriptions of matlo_ea and of the sequencer |
 
 Open items are listed in `signoff/pending`, which CI prints. Every part of the specification is
-built. Two items are left: a solver stall of the long vgood bench in one mismatch sample, which no
-row runs, and the planted Cc fault, which the noise row catches only through a failed
-operating-point search.
+built. One item is left: a solver stall of the long vgood bench in one mismatch sample, which no
+row runs.
