@@ -14,7 +14,6 @@ from matlo import nodeset, trim
 LOADS_UA = (0, 2000)
 LIMITS = pathlib.Path("signoff/matlo.limits.toml")
 TYPICAL_CORNER = "tt"
-NGSPICE_SECONDS = 900
 PDK = "ihp-sg13g2"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -257,12 +256,10 @@ def run_ngspice(folder, name, text):
     try:
         result = subprocess.run(
             ["ngspice", "-b", deck_path.name],
-            cwd=folder, env=env, capture_output=True, text=True, timeout=NGSPICE_SECONDS,
+            cwd=folder, env=env, capture_output=True, text=True,
         )
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {NGSPICE_SECONDS} s on {deck_path}") from None
     (folder / f"{name}.log").write_text(result.stdout)
     (folder / f"{name}.err").write_text(result.stderr)
     return result

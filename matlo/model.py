@@ -13,7 +13,6 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = pathlib.Path("build/model/matlo_ldo.osdi")
 SPEED_REPORT = pathlib.Path("build/model/speed.txt")
-NGSPICE_SECONDS = 600
 
 REFERENCE_V = 0.5
 LOAD_A = 1e-3
@@ -506,12 +505,9 @@ def simulate(folder, name, text, init=()):
     env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     started = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=NGSPICE_SECONDS)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"ngspice ran past {NGSPICE_SECONDS} s on {deck}") from None
     seconds = time.monotonic() - started
     log = result.stdout + "\n" + result.stderr
     deck.with_suffix(".log").write_text(log)

@@ -192,3 +192,34 @@ def test_step_source_from_loadstep():
     deck = (pathlib.Path(__file__).parent.parent / "benches/loadstep.sp").read_text()
     assert model.step_source(deck).startswith("pwl(0 0.1m 60u 0.1m 61u 1m")
     assert model.transient_line(deck) == ("0.2u", "270u", "0", "0.2u")
+
+
+# ngspice runs
+
+def fake_ngspice(folder, output, code):
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{output}'\nexit {code}\n")
+    script.chmod(0o755)
+    return folder
+
+
+def test_failed_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "Error: no convergence", 1)))
+    with pytest.raises(model.ModelError, match="exited with 1"):
+        model.simulate(tmp_path / "run", "pass_ac.sp", "title\n.end\n")
+
+
+def test_run_has_no_wall_clock_limit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "gm2 = 1e-3", 0)))
+    calls = []
+    run = model.subprocess.run
+
+    def recorded(*args, **options):
+        calls.append(options)
+        return run(*args, **options)
+
+    monkeypatch.setattr(model.subprocess, "run", recorded)
+    log, _ = model.simulate(tmp_path / "run", "pass_ac.sp", "title\n.end\n")
+    assert "gm2 = 1e-3" in log
+    assert calls and all("timeout" not in options for options in calls)

@@ -355,3 +355,33 @@ def test_run_key_follows_the_start(tmp_path):
     points = [(4, 0)]
     assert accuracy.run_key(ROOT, *inputs, points, first) != accuracy.run_key(ROOT, *inputs, points, second)
     assert accuracy.run_key(ROOT, *inputs, points, first) != accuracy.run_key(ROOT, *inputs, points)
+
+
+# ngspice runs
+
+def fake_ngspice(folder, output, code):
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{output}'\nexit {code}\n")
+    script.chmod(0o755)
+    return folder
+
+
+def test_failed_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "Error: no convergence", 1)))
+    with pytest.raises(accuracy.BenchError, match="exited with 1"):
+        accuracy.simulate(tmp_path, "wake", "title\n.end\n")
+
+
+def test_run_has_no_wall_clock_limit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "vout = 1.2", 0)))
+    calls = []
+    run = accuracy.subprocess.run
+
+    def recorded(*args, **options):
+        calls.append(options)
+        return run(*args, **options)
+
+    monkeypatch.setattr(accuracy.subprocess, "run", recorded)
+    assert "vout = 1.2" in accuracy.simulate(tmp_path, "wake", "title\n.end\n")
+    assert calls and all("timeout" not in options for options in calls)
