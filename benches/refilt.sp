@@ -156,7 +156,7 @@ let s1_tau_ns = taus[0]*1e9
 let s2_tau_ns = taus[1]*1e9
 let zero_1v5 = zeros[0]*1e6
 let zero_2v0 = zeros[1]*1e6
-let iq_filter = -supplies[1]/800e-6*1e6
+let iq_filter = -supplies[1]/800e-6*1e9
 echo "c1_ff = $&c1_ff"
 echo "c2_pf = $&c2_pf"
 echo "corner_hz = $&corner"
@@ -169,7 +169,7 @@ echo "s1_tau_ns = $&s1_tau_ns"
 echo "s2_tau_ns = $&s2_tau_ns"
 echo "sb_ron_kohm = $&ron_kohm"
 echo "sb_open_uv = $&open_uv"
-echo "filter_iq_ua = $&iq_filter"
+echo "filter_iq_na = $&iq_filter"
 
 * charge against vreff, for the datasheet
 setplot new

@@ -45,7 +45,7 @@ N -860 -420 -860 -180 {}
 N 0 -420 0 -360 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 1 0 {name=MSB model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 T {bypass while FILTB is high; about 3 kOhm at ss_cold} 120 -380 0 0 0.2 0.2 {}
-T {and 1.5 V, and 60 to 180 uV on VREFF as it opens} 120 -365 0 0 0.2 0.2 {}
+T {and 1.5 V, so its own noise stays small} 120 -365 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -320 1 0 {name=l_46 lab=VSS}
 N 30 -320 820 -320 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -410 0 0 {name=MDB model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
@@ -84,7 +84,16 @@ N 120 -120 170 -120 {}
 N 170 -120 170 0 {}
 N 80 -90 60 -90 {}
 N 60 -230 60 -90 {}
-N -520 -230 60 -230 {}
+N -520 -230 400 -230 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -90 0 0 {name=MD3 model=sg13_hv_nmos spiceprefix=X w=0.15u l=0.45u ng=1 m=1}
+T {half-size dummy of S2 on VREFF: it takes back} 420 -165 0 0 0.2 0.2 {}
+T {what S2 moves on C2 at each edge, the ripple} 420 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 -90 0 1 {name=l_68 lab=VSS}
+N 460 -60 460 0 {}
+N 460 -120 510 -120 {}
+N 510 -120 510 0 {}
+N 420 -90 400 -90 {}
+N 400 -230 400 -90 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -20 1 0 {name=MS2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1 m=1}
 T {S2, as S1} 220 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 0 1 0 {name=l_76 lab=VSS}
