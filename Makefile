@@ -79,6 +79,15 @@ ramps: all
 	signoff sim signoff/matlo.toml vinramp --corner tt,ss_cold,ss_hot,ff_hot --at ramp=1e-3 --out build/ramps 2>&1 \
 	  | tee build/ramps.log
 
+# transient check of the noise estimate with a seeded reference noise at tt, outside CI
+.PHONY: refnoise
+refnoise: all
+	@mkdir -p build/refnoise
+	signoff sim signoff/long/matlo_refnoise.toml refnoise --corner tt --at iload=1e-3 --out build/refnoise/transient \
+	  > build/refnoise/transient.log 2>&1; status=$$?; cat build/refnoise/transient.log; exit $$status
+	signoff sim signoff/matlo.toml noise --corner tt --at iload=1e-3 --out build/refnoise/estimate \
+	  > build/refnoise/estimate.log 2>&1; status=$$?; cat build/refnoise/estimate.log; exit $$status
+
 # datasheet plots at tt, redrawn into doc/img with the plotting extra installed
 plots: all
 	python3 -m pip install -q ".[plots]"

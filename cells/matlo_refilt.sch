@@ -133,3 +133,12 @@ N 960 140 960 340 {}
 T {wire load to the OTA} 940 240 0 0 0.2 0.2 {}
 T {and the comparator} 940 255 0 0 0.2 0.2 {}
 N -1140 340 960 340 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 160 1 0 {name=MSX model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1 m=1}
+T {holds X at VREFF while bypassed, so C1} 200 200 0 0 0.2 0.2 {}
+T {does not pull C0 down at the first PH1} 200 215 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 180 1 0 {name=l_sx_b lab=VSS}
+C {lab_pin.sym} 320 140 1 0 {name=l_sx_g lab=FILTB}
+N 250 0 250 180 {}
+N 250 180 290 180 {}
+N 350 180 390 180 {}
+N 390 180 390 0 {}

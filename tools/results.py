@@ -20,7 +20,10 @@ TYPICAL = [
     ("ota_tail", "tt"), ("pass_gate", "tt"), ("divider_current", "tt"), ("pg_trip", "tt"),
     ("pgcomp_headroom", "tt"), ("noise_corners", "tt"), ("wake_count_margin", "tt"), ("droop_transistors", "tt"),
     ("model_psrr", "tt"), ("droop", "tt"), ("logic_bench", "tt"), ("logic_reset", "tt"), ("flow_slack", "tt"),
-    ("flow_routing", "tt"),
+    ("flow_routing", "tt"), ("noise_settle", "tt"), ("refilt_corner", "tt"), ("refilt_offset", "tt"),
+    ("refilt_offset_change", "tt"), ("refilt_supply", "tt"), ("refilt_ripple", "tt"),
+    ("refilt_noise_reference", "tt"), ("refilt_bypass_step", "tt"), ("refilt_droop_vreff", "tt"),
+    ("refilt_vinramp_vreff", "tt"),
 ]
 
 

@@ -7,22 +7,23 @@ loop whose first stage is a PMOS-input folded-cascode OTA. The OTA's input pair 
 in n-wells that a diode-referenced generator holds forward of their sources, 0.4 V when cold and
 0.3 V when hot, which keeps the pair saturated at 1.5 V in the slow, cold corner. A sequencer on
 the 1.2 V logic supply DVDD wakes the regulator in a fixed order and asserts PGOOD after a
-settling count. Every analog device is an sg13_hv device, and every resistor and capacitor is the
-kit's.
+settling count. The reference reaches the loop through a switched-capacitor noise filter with a
+corner near 1 Hz, which is bypassed until the good flag sets. Every analog device is an sg13_hv
+device, and every resistor and capacitor is the kit's.
 
 ```
  VIN ------------------+---------------------------------------+------------+
                        |                                       |            |
  IBIAS -->[bias mirror]--VBN VBNC VBNS VBP VBPC                 |       [pass PMOS]-----+---- VOUT
                        |        |                              |            | GATE      |
- VREF -----------(-)[ folded-cascode OTA ]------ GATE ---------+--- Cc -----+      [104 kOhm rppd,
- FB -------------(+)[ pair in NWP, tail in NWT ]                 clamp, discharge    8 FB taps, 97% tap]
+ VREF -[ref filter]- VREFF -(-)[ folded-cascode OTA ]- GATE ---+--- Cc -----+      [104 kOhm rppd,
+ FB -------------------------(+)[ pair in NWP, tail in NWT ]     clamp, discharge    8 FB taps, 97% tap]
                        |  ^ NWP NWT                                                    |      |
                  [body-bias generator] -- NWC                               FB mux <---+      PGFB
                               |                                                               |
- VREF, PGFB --->[PG comparator, pair in NWC] -- PG_CMP (DVDD) ---+                            |
+ VREFF, PGFB -->[PG comparator, pair in NWC] -- PG_CMP (DVDD) ---+                            |
                                                                  v
- EN, CLK, TRIM[2:0] -->[sequencer, DVDD]-- BIAS_EN RUN SEL[7:0] -->[level shifters to VIN]
+ EN, CLK, TRIM[2:0] -->[sequencer, DVDD]-- BIAS_EN RUN SEL[7:0] PH1 PH2 FILT -->[level shifters to VIN]
           ^                       |                                  ^ BAD
           +------ VIN_OK (DVDD) --|----------------------------[VIN-good detector]
                                 PGOOD
@@ -100,7 +101,9 @@ A whole `make test` took 119 CPU-minutes, 20.5 minutes on 8 cores, in the clean-
 `.ci/run` at commit 6fb5b83 (user and system time).
 
 `make crossings` runs the block benches at the crossings that the specification's ranges allow,
-and `make ramps` the 1 ms VIN ramp at every corner, both outside CI. `make model-speed` times the
+and `make ramps` the 1 ms VIN ramp at every corner, both outside CI. `make refnoise` checks the
+noise estimate of the running reference filter once at tt with a 200 ms transient from a seeded
+reference noise, outside CI (about an hour), and writes its logs under build/refnoise/. `make model-speed` times the
 transistors and the behavioural model on the load-step record at typical and writes both times
 and their ratio to build/model/speed.txt. `make layout` draws matlo_ea in Magic under
 build/layout/, and `make flow` takes the sequencer through the stock OpenROAD flow under
@@ -111,16 +114,16 @@ build/flow/. `make plots` installs the project's plotting extra (matplotlib and 
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells: device lists (`.net`) with the reason for each size, and the xschem schematics and symbols that `tools/schgen.py` places from them |
-| spice/ | hand-written levels: `matlo_ea` (OTA, generator and Cc), `matlo_core` (every analog block, eleven level shifters and the VIN-good detector), `matlo_seqd` (the sequencer in d_cosim) |
+| cells/ | leaf cells: device lists (`.net`) with the reason for each size, and the xschem schematics and symbols that `tools/schgen.py` places from them; the reference filter matlo_refilt is an xschem schematic with wires and no device list |
+| spice/ | hand-written levels: `matlo_ea` (OTA, generator and Cc), `matlo_core` (every analog block, fourteen level shifters, the VIN-good detector and the reference filter), `matlo_seqd` (the sequencer in d_cosim) |
 | layout/ | the Magic script that draws matlo_ea, its cap_cmim helper and the extraction step |
 | rtl/ | the sequencer in SystemVerilog |
 | model/ | the behavioural model of the regulator in Verilog-A |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, script and timing |
 | benches/ | ngspice benches, one a row group of the sign-off configuration, and in `benches/logic/` the sequencer's Icarus testbench, its model of the analog side and its reset test |
-| matlo/ | measurement code: the trim search and the accuracy bench, the model's characteriser, the flow's report reader, the operating-point guess, and the layout rule checks (LU.b and wide-line space) |
+| matlo/ | measurement code: the trim search and the accuracy bench, the model's characteriser, the flow's report reader, the operating-point guess, the reference filter's noise estimate and its transient check, and the layout rule checks (LU.b and wide-line space) |
 | tools/ | schematic placement from device lists, results tables, plots and the layout picture |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configuration, the locked limits and the open items; `crossings/` and `long/` hold the configurations of `make crossings` and `make refnoise`, which CI does not run |
 | doc/ | datasheet, design review, design failures, layout descriptions of matlo_ea and of the sequencer |
 
 Open items are listed in `signoff/pending`, which CI prints. Every part of the specification is
