@@ -83,7 +83,7 @@ ramps: all
 .PHONY: refnoise
 refnoise: all
 	@mkdir -p build/refnoise
-	signoff sim signoff/long/matlo_refnoise.toml refnoise --corner tt --at iload=1e-3 --out build/refnoise/transient \
+	signoff sim signoff/long/matlo_refnoise.toml refnoise --corner tt --out build/refnoise/transient \
 	  > build/refnoise/transient.log 2>&1; status=$$?; cat build/refnoise/transient.log; exit $$status
 	signoff sim signoff/matlo.toml noise --corner tt --at iload=1e-3 --out build/refnoise/estimate \
 	  > build/refnoise/estimate.log 2>&1; status=$$?; cat build/refnoise/estimate.log; exit $$status

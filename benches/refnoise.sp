@@ -1,47 +1,89 @@
-matlo: VOUT noise from a seeded reference noise through the running filter, transient at 1 mA
+matlo_refilt: VREFF noise from a seeded reference noise through the running filter, against its estimate
 
-.include $ROOT/benches/include/core.inc
-vin vin 0 {vdd}
-.param settling=1
-.param code=4
-.include $ROOT/benches/include/static.inc
-xcore vin 0 dvdd vref_noisy ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1_run ph2_run filt_run
-+ vout pg_cmp vin_ok matlo_core
-.include $ROOT/benches/include/load.inc
+* The figures are at VREFF, whose transfer to VOUT the noise bench's .noise gives. The tolerances
+* and rshunt are those of the refilt bench, for the same reasons.
+.option method=gear reltol=1e-6 chgtol=1e-18 rshunt=1e30
 
-* reference noise behind the pin's 1 kOhm, from the seeded generator: 50 mV rms held for 2 us a
-* sample, 100 uV/rtHz white well past 100 kHz, from 60 us on, after the settle
-* The path from VREF to VOUT is linear, so the figure is scaled back to the 1 uV/rtHz of the
-* estimate. A hundred times the noise puts VOUT's share far above the solver's resolution.
+.param vref=0.5
+.param period=800u
+
+* supplies
+vvin vin 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* reference through the pin's 1 kOhm, with the seeded noise behind it from 20 us on: 50 mV rms held
+* for 2 us a sample, 100 uV/rtHz white well past 100 kHz
+* The path to VREFF is linear, so the figures are scaled back to the 1 uV/rtHz of the estimate. A
+* hundred times the noise puts VREFF's share far above the solver's resolution.
 .csparam noise_scale=100
-vnoise vref_noisy vref dc 0 trrandom(2 2u 60u 50m 0)
+vref vref_src 0 {vref}
+vnoise vref_noisy vref_src dc 0 trrandom(2 2u 20u 50m 0)
+rref vref_noisy vref 1k noisy=0
 
-* filter released at 40 us, then a phase pair every 800 us, as in the ripple bench
-vfilt filt_source 0 pwl(0 0 40u 0 40.005u {dvdd})
-rfilt_run filt_source filt_run 1k
-vph1 ph1_source 0 pulse(0 {dvdd} 50u 5n 5n 995n 800u)
-rph1_run ph1_source ph1_run 1k
-vph2 ph2_source 0 pulse(0 {dvdd} 52u 5n 5n 995n 800u)
-rph2_run ph2_source ph2_run 1k
+* phases on dvdd, shifted to vin, the filter released from the start
+vph1 ph1_src 0 pulse(0 {dvdd} 10u 2n 2n 1u {period})
+vph2 ph2_src 0 pulse(0 {dvdd} 12u 2n 2n 1u {period})
+rph1 ph1_src ph1_in 1k
+rph2 ph2_src ph2_in 1k
+rfilt dvdd filt_in 1k
+xls1 ph1_in dvdd vin 0 0 ph1 ph1b matlo_ls
+xls2 ph2_in dvdd vin 0 0 ph2 ph2b matlo_ls
+xls3 filt_in dvdd vin 0 0 filt filtb matlo_ls
+xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb filt matlo_refilt
+.ic v(xdut.x)={vref} v(vreff)={vref}
+
+* the same filter with S1 closed, for the estimate's samples at X
+vsample sample_source 0 dc {vref} ac 1
+rsample sample_source sample_pin 1k noisy=0
+rsample_ph1 vin sample_ph1 1k
+rsample_ph1b sample_ph1b 0 1k
+rsample_ph2 sample_ph2 0 1k
+rsample_ph2b vin sample_ph2b 1k
+rsample_filtb sample_filtb 0 1k
+rsample_filt vin sample_filt 1k
+vsample_hold sample_vreff 0 {vref}
+xsample sample_pin sample_vreff 0 sample_ph1 sample_ph1b sample_ph2 sample_ph2b sample_filtb sample_filt matlo_refilt
+
+* and with every switch open, X and VREFF driven by ac currents for C1 and C2
+vcaps caps_source 0 {vref}
+rcaps caps_source caps_pin 1k noisy=0
+rcaps_ph1 caps_ph1 0 1k
+rcaps_ph1b vin caps_ph1b 1k
+rcaps_ph2 caps_ph2 0 1k
+rcaps_ph2b vin caps_ph2b 1k
+rcaps_filtb caps_filtb 0 1k
+rcaps_filt vin caps_filt 1k
+xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb caps_filt matlo_refilt
+icaps_x 0 xcaps.x dc 0 ac 0
+icaps_vreff 0 caps_vreff dc 0 ac 0
 
 .param record=200m
 .csparam record_time={record}
 
 .control
-* settle with the noise source at its first sample, then restart from that state
-tran 0.2u 50u 49.6u 20n
-set filetype=ascii
-write settle.raw
-shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp ic
-source settled.sp
+set num_threads=1
 
-* the record after 0.1 ms, on a 2 us grid
-option rshunt=1e18 reltol=1e-6 interp
-save v(vout)
-let stop_time = record_time + 0.1m
-tran 2u $&stop_time 0.1m 2u
+* estimate's inputs: X's noise and transfer with S1 closed, then C1 and C2
+noise v(xsample.x) vsample dec 10 0.1 10g
+setplot noise1
+wrdata sample_noise.txt onoise_spectrum inoise_spectrum
+alter @icaps_x[acmag] = 1
+alter @icaps_vreff[acmag] = 1
+ac lin 1 1k 1k
+let c_one = 1e15/(2*pi*1e3*mag(v(xcaps.x)))
+let c_two = 1e12/(2*pi*1e3*mag(v(caps_vreff)))
+echo "filter_c1_ff = $&c_one"
+echo "filter_c2_pf = $&c_two"
+alter @icaps_x[acmag] = 0
+alter @icaps_vreff[acmag] = 0
+
+* the record after 20 ms, on a 2 us grid
+option interp
+save v(vreff)
+let stop_time = record_time + 20m
+tran 2u $&stop_time 20m 2u
 set wr_singlescale
-wrdata vout_record.txt v(vout)
+wrdata vreff_record.txt v(vreff)
 let scale = noise_scale
 echo "noise_scale = $&scale"
 .endc

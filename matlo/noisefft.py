@@ -6,6 +6,8 @@ import sys
 
 import numpy
 
+from matlo import refnoise
+
 BAND_HZ = (10.0, 100e3)
 SCALE_LINE = re.compile(r"^noise_scale\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -59,14 +61,19 @@ def read_scale(path):
 
 def main(folder):
     folder = pathlib.Path(folder)
-    step, value = read_record(folder / "vout_record.txt")
+    step, value = read_record(folder / "vreff_record.txt")
     scale = read_scale(folder / "run.log")
-    print(f"refnoise_transient_uvrms = {band_rms(step, value) / scale * 1e6:.6g}")
+    capacitors = refnoise.read_figures(folder / "run.log", ("filter_c1_ff", "filter_c2_pf"))
+    sample = refnoise.read_spectrum(folder / "sample_noise.txt")
+    estimated = refnoise.reference_at_vreff(sample, capacitors["filter_c1_ff"] * 1e-15,
+                                            capacitors["filter_c2_pf"] * 1e-12)
+    print(f"vreff_transient_uvrms = {band_rms(step, value) / scale * 1e6:.6g}")
+    print(f"vreff_estimate_uvrms = {estimated * 1e6:.6g}")
     print(f"record_ms = {len(value) * step * 1e3:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main(os.environ.get("SIGNOFF_DIR", "."))
-    except (RecordError, OSError, ValueError) as error:
+    except (RecordError, refnoise.NoiseError, OSError, ValueError) as error:
         sys.exit(f"noisefft: {error}")

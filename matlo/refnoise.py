@@ -121,6 +121,20 @@ def filter_noise(loop, sample_variance, share):
     return total
 
 
+def reference_variance(sample):
+    """Variance at X of the reference's white density, through its transfer with S1 closed."""
+    gain = [(frequency, output / referred, 1.0) for frequency, output, referred in sample]
+    return REFERENCE_DENSITY ** 2 * integrate_log(gain, 0, sample[0][0], sample[-1][0])
+
+
+def reference_at_vreff(sample, c1, c2):
+    """Band rms at VREFF of the reference's noise, through the samples alone."""
+    if c1 <= 0 or c2 <= 0:
+        raise NoiseError("capacitances must be positive")
+    unity = [(BAND_HZ[0] / 2, 1.0, 1.0), (BAND_HZ[1] * 2, 1.0, 1.0)]
+    return math.sqrt(filter_noise(unity, reference_variance(sample), c1 / (c1 + c2)))
+
+
 def estimate(loop, sample, c1, c2, kelvin):
     """VOUT noise in Vrms: with a noiseless reference, and with the reference's white density."""
     if c1 <= 0 or c2 <= 0 or kelvin <= 0:
@@ -129,8 +143,7 @@ def estimate(loop, sample, c1, c2, kelvin):
     loop_power = integrate_log(loop, 0, *BAND_HZ)
     sampled = integrate_log(sample, 0, sample[0][0], sample[-1][0])
     switch = BOLTZMANN * kelvin / c1
-    gain = [(frequency, output / referred, 1.0) for frequency, output, referred in sample]
-    reference = REFERENCE_DENSITY ** 2 * integrate_log(gain, 0, sample[0][0], sample[-1][0])
+    reference = reference_variance(sample)
     quiet = filter_noise(loop, sampled + switch, share)
     noisy = filter_noise(loop, sampled + switch + reference, share)
     corner = SAMPLE_RATE * share / (2 * math.pi)

@@ -196,22 +196,14 @@ def test_step_source_from_loadstep():
 
 # ngspice runs
 
-def fake_ngspice(folder, output, code):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\necho '{output}'\nexit {code}\n")
-    script.chmod(0o755)
-    return folder
-
-
-def test_failed_run_raises(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "Error: no convergence", 1)))
+def test_failed_run_raises(tmp_path, fake_ngspice):
+    fake_ngspice("Error: no convergence", 1)
     with pytest.raises(model.ModelError, match="exited with 1"):
         model.simulate(tmp_path / "run", "pass_ac.sp", "title\n.end\n")
 
 
-def test_run_has_no_wall_clock_limit(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "gm2 = 1e-3", 0)))
+def test_run_has_no_wall_clock_limit(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("gm2 = 1e-3", 0)
     calls = []
     run = model.subprocess.run
 

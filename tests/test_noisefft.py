@@ -34,12 +34,15 @@ def test_drift_is_taken_out():
 
 def test_main_scales_back(tmp_path, capsys):
     generator = numpy.random.default_rng(3)
-    write_record(tmp_path / "vout_record.txt", 1.2 + generator.normal(0.0, 1e-3, 20_000))
-    (tmp_path / "run.log").write_text("noise_scale = 100\n")
+    write_record(tmp_path / "vreff_record.txt", 0.5 + generator.normal(0.0, 1e-3, 20_000))
+    (tmp_path / "run.log").write_text("noise_scale = 100\nfilter_c1_ff = 200\nfilter_c2_pf = 40\n")
+    # a sample node that passes the reference flat to 1 kHz
+    (tmp_path / "sample_noise.txt").write_text(" 0.1 1 0.1 1\n 1e3 1 1e3 1\n")
     noisefft.main(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["refnoise_transient_uvrms"]) == pytest.approx(1e3 * numpy.sqrt(0.4) / 100, rel=0.05)
+    assert float(lines["vreff_transient_uvrms"]) == pytest.approx(1e3 * numpy.sqrt(0.4) / 100, rel=0.05)
     assert float(lines["record_ms"]) == pytest.approx(40, rel=1e-3)
+    assert float(lines["vreff_estimate_uvrms"]) > 0
 
 
 def test_uneven_grid_fails(tmp_path):

@@ -105,3 +105,9 @@ def test_nonpositive_capacitor_fails():
     rows = white(40e-6, 1e5)
     with pytest.raises(refnoise.NoiseError):
         refnoise.estimate(rows, rows, 0.0, 40e-12, 300.0)
+
+
+def test_reference_at_vreff_scales_with_the_sampled_band():
+    narrow = refnoise.reference_at_vreff([(0.1, 1.0, 1.0), (1e3, 1.0, 1.0)], 0.2e-12, 40e-12)
+    wide = refnoise.reference_at_vreff([(0.1, 1.0, 1.0), (4e3, 1.0, 1.0)], 0.2e-12, 40e-12)
+    assert wide == pytest.approx(2 * narrow, rel=1e-3)

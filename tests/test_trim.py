@@ -359,22 +359,14 @@ def test_run_key_follows_the_start(tmp_path):
 
 # ngspice runs
 
-def fake_ngspice(folder, output, code):
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\necho '{output}'\nexit {code}\n")
-    script.chmod(0o755)
-    return folder
-
-
-def test_failed_run_raises(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "Error: no convergence", 1)))
+def test_failed_run_raises(tmp_path, fake_ngspice):
+    fake_ngspice("Error: no convergence", 1)
     with pytest.raises(accuracy.BenchError, match="exited with 1"):
         accuracy.simulate(tmp_path, "wake", "title\n.end\n")
 
 
-def test_run_has_no_wall_clock_limit(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "vout = 1.2", 0)))
+def test_run_has_no_wall_clock_limit(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("vout = 1.2", 0)
     calls = []
     run = accuracy.subprocess.run
 
