@@ -16,9 +16,8 @@ rsample_ph1b sample_ph1b 0 1k
 rsample_ph2 sample_ph2 0 1k
 rsample_ph2b vin sample_ph2b 1k
 rsample_filtb sample_filtb 0 1k
-rsample_filt vin sample_filt 1k
 vsample_hold sample_vreff 0 0.5
-xsample sample_pin sample_vreff 0 sample_ph1 sample_ph1b sample_ph2 sample_ph2b sample_filtb sample_filt matlo_refilt
+xsample sample_pin sample_vreff 0 sample_ph1 sample_ph1b sample_ph2 sample_ph2b sample_filtb matlo_refilt
 
 * reference filter alone, every switch open, with X and VREFF driven by ac currents for C1 and C2
 vcaps caps_source 0 0.5
@@ -28,8 +27,7 @@ rcaps_ph1b vin caps_ph1b 1k
 rcaps_ph2 caps_ph2 0 1k
 rcaps_ph2b vin caps_ph2b 1k
 rcaps_filtb caps_filtb 0 1k
-rcaps_filt vin caps_filt 1k
-xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb caps_filt matlo_refilt
+xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb matlo_refilt
 icaps_x 0 xcaps.x dc 0 ac 0
 icaps_vreff 0 caps_vreff dc 0 ac 0
 

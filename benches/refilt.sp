@@ -35,15 +35,28 @@ xls1 ph1_in dvdd vin 0 0 ph1 ph1b matlo_ls
 xls2 ph2_in dvdd vin 0 0 ph2 ph2b matlo_ls
 xls3 filt_in dvdd vin 0 0 filt filtb matlo_ls
 
-xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb filt matlo_refilt
+xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb matlo_refilt
 
 * x floats with every switch open, and the operating point fails without a start value
 .ic v(xdut.x)={vref}
 
+* a still copy at the quiet state, fed at VREFF through 100 GOhm, whose drop gives the leak of the
+* quiet 800 us. The holding source's own current cannot, because C2's series resistors resolve it
+* only in steps of about 3.5 fA, 15 uV of offset at ff_hot.
+rleak_pin vref_src leak_pin 1k
+rleak_ph1 leak_ph1 0 1k
+rleak_ph1b vin leak_ph1b 1k
+rleak_ph2 leak_ph2 0 1k
+rleak_ph2b vin leak_ph2b 1k
+rleak_filtb leak_filtb 0 1k
+rleak_feed vref_src leak_vreff 100g
+xleak leak_pin leak_vreff 0 leak_ph1 leak_ph1b leak_ph2 leak_ph2b leak_filtb matlo_refilt
+.ic v(xleak.x)={vref}
+
 * vreff held, with a start value and a slow step for the bypass and C2 run
 vhold vreff 0 pwl(0 {vbegin} {tbegin} {vbegin} {tbegin+1u} {vhold} {tstep} {vhold} {tstep+10u} {vhold+dstep})
 
-.save i(vhold) i(vvin) v(vref_src) v(dvdd) v(vref) v(vreff) v(xdut.a) v(xdut.x)
+.save i(vhold) i(vvin) v(leak_vreff) v(vref_src) v(dvdd) v(vref) v(vreff) v(xdut.a) v(xdut.x)
 
 .control
 set num_threads=1
@@ -87,8 +100,8 @@ let dvdd_value = v(dvdd)[0]
 
 * charge per period at the corner's vin, after a first period that sets the state
 * The charge is integrated across the second period's edges alone, and the leak of the quiet
-* 800 us is taken from the operating point's current. Integrated through the quiet time, the
-* offset moved by 30 to 50 uV with the time step, on currents of femtoamperes.
+* 800 us is taken from the still copy. Integrated through the quiet time, the offset moved by 30
+* to 50 uV with the time step, on currents of femtoamperes.
 alterparam tph=10u
 alterparam filt_rest=$&dvdd_value
 alterparam tfilt=1
@@ -101,7 +114,8 @@ foreach delta -0.01 0 0.01
   reset
   tran 1n 1.2m 0 1u
   meas tran q_edges integ i(vhold) from=809u to=822u
-  meas tran i_quiet find i(vhold) at=0
+  meas tran leak_node find v(leak_vreff) at=0
+  let i_quiet = (leak_node - vref_value)/100e9
   let q_period = q_edges + i_quiet*800e-6
   meas tran v_pin find v(vref) at=400u
   meas tran x_begin find v(xdut.x) at=20u
@@ -135,7 +149,8 @@ foreach supply 1.5 2.0
   reset
   tran 1n 1.2m 0 1u
   meas tran q_edges integ i(vhold) from=809u to=822u
-  meas tran i_quiet find i(vhold) at=0
+  meas tran leak_node find v(leak_vreff) at=0
+  let i_quiet = (leak_node - vref_value)/100e9
   let q_supply = q_edges + i_quiet*800e-6
   meas tran v_pin find v(vref) at=400u
   let zeros[index] = v(vreff)[0] - v_pin + q_supply/c1
@@ -157,6 +172,7 @@ let s2_tau_ns = taus[1]*1e9
 let zero_1v5 = zeros[0]*1e6
 let zero_2v0 = zeros[1]*1e6
 let iq_filter = -supplies[1]/800e-6*1e9
+let vreff_leak_fa = (vref_value - leak_node)/100e9*1e15
 echo "c1_ff = $&c1_ff"
 echo "c2_pf = $&c2_pf"
 echo "corner_hz = $&corner"
@@ -170,6 +186,7 @@ echo "s2_tau_ns = $&s2_tau_ns"
 echo "sb_ron_kohm = $&ron_kohm"
 echo "sb_open_uv = $&open_uv"
 echo "filter_iq_na = $&iq_filter"
+echo "vreff_leak_fa = $&vreff_leak_fa"
 
 * charge against vreff, for the datasheet
 setplot new

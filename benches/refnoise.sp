@@ -14,11 +14,16 @@ vdvdd dvdd 0 {dvdd}
 * reference through the pin's 1 kOhm, with the seeded noise behind it from 20 us on: 50 mV rms held
 * for 2 us a sample, 100 uV/rtHz white well past 100 kHz
 * The path to VREFF is linear, so the figures are scaled back to the 1 uV/rtHz of the estimate. A
-* hundred times the noise puts VREFF's share far above the solver's resolution.
+* hundred times the noise puts VREFF's share far above the solver's resolution. The generator's
+* own 1 us time constant rounds each sample's step, which otherwise took the solver tens of time
+* points through the pin's picosecond time constant, and leaves the density flat to about 160 kHz.
 .csparam noise_scale=100
 vref vref_src 0 {vref}
 vnoise vref_noisy vref_src dc 0 trrandom(2 2u 20u 50m 0)
-rref vref_noisy vref 1k noisy=0
+rgenerator vref_noisy vref_smooth 10k noisy=0
+cgenerator vref_smooth vref_src 100p
+egenerator vref_out 0 vref_smooth 0 1
+rref vref_out vref 1k noisy=0
 
 * phases on dvdd, shifted to vin, the filter released from the start
 vph1 ph1_src 0 pulse(0 {dvdd} 10u 2n 2n 1u {period})
@@ -29,7 +34,7 @@ rfilt dvdd filt_in 1k
 xls1 ph1_in dvdd vin 0 0 ph1 ph1b matlo_ls
 xls2 ph2_in dvdd vin 0 0 ph2 ph2b matlo_ls
 xls3 filt_in dvdd vin 0 0 filt filtb matlo_ls
-xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb filt matlo_refilt
+xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb matlo_refilt
 .ic v(xdut.x)={vref} v(vreff)={vref}
 
 * the same filter with S1 closed, for the estimate's samples at X
@@ -40,9 +45,8 @@ rsample_ph1b sample_ph1b 0 1k
 rsample_ph2 sample_ph2 0 1k
 rsample_ph2b vin sample_ph2b 1k
 rsample_filtb sample_filtb 0 1k
-rsample_filt vin sample_filt 1k
 vsample_hold sample_vreff 0 {vref}
-xsample sample_pin sample_vreff 0 sample_ph1 sample_ph1b sample_ph2 sample_ph2b sample_filtb sample_filt matlo_refilt
+xsample sample_pin sample_vreff 0 sample_ph1 sample_ph1b sample_ph2 sample_ph2b sample_filtb matlo_refilt
 
 * and with every switch open, X and VREFF driven by ac currents for C1 and C2
 vcaps caps_source 0 {vref}
@@ -52,8 +56,7 @@ rcaps_ph1b vin caps_ph1b 1k
 rcaps_ph2 caps_ph2 0 1k
 rcaps_ph2b vin caps_ph2b 1k
 rcaps_filtb caps_filtb 0 1k
-rcaps_filt vin caps_filt 1k
-xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb caps_filt matlo_refilt
+xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb matlo_refilt
 icaps_x 0 xcaps.x dc 0 ac 0
 icaps_vreff 0 caps_vreff dc 0 ac 0
 

@@ -13,7 +13,6 @@ C {ipin.sym} -520 -210 0 0 {name=p5 lab=PH1B}
 C {ipin.sym} -520 -250 0 0 {name=p6 lab=PH2}
 C {ipin.sym} -520 -230 0 0 {name=p7 lab=PH2B}
 C {ipin.sym} -1140 -420 0 0 {name=p8 lab=FILTB}
-C {ipin.sym} -1140 -460 0 0 {name=p9 lab=FILT}
 N -1140 0 -1020 0 {}
 N -1020 -320 -1020 0 {}
 N -1020 0 -890 0 {}
@@ -43,22 +42,11 @@ N -700 -140 -700 0 {}
 N -1140 -420 0 -420 {}
 N -860 -420 -860 -180 {}
 N 0 -420 0 -360 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 1 0 {name=MSB model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
-T {bypass while FILTB is high; about 3 kOhm at ss_cold} 120 -380 0 0 0.2 0.2 {}
-T {and 1.5 V, so its own noise stays small} 120 -365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 1 0 {name=MSB model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+T {bypass while FILTB is high; narrow, so its opening moves} 120 -380 0 0 0.2 0.2 {}
+T {VREFF by tens of uV, with no dummy whose gate sits at VIN} 120 -365 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -320 1 0 {name=l_46 lab=VSS}
 N 30 -320 820 -320 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -410 0 0 {name=MDB model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-T {half-size dummy of the bypass, on VREFF} 780 -470 0 0 0.2 0.2 {}
-T {as FILT rises it takes back the charge} 780 -455 0 0 0.2 0.2 {}
-T {that the bypass leaves on C2} 780 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 -410 0 1 {name=l_db lab=VSS}
-N 720 -380 720 -320 {}
-N 720 -440 770 -440 {}
-N 770 -440 770 -320 {}
-N 680 -410 660 -410 {}
-N 660 -460 660 -410 {}
-N -1140 -460 660 -460 {}
 N 820 -320 820 0 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -20 1 0 {name=MS1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1 m=1}
 T {S1, near minimum} -400 40 0 0 0.2 0.2 {}

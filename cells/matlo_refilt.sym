@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 120 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VREF dir=in}
 L 4 -100 0 -80 0 {}
 T {VREF} -75 -6 0 0 0.15 0.15 {}
@@ -33,8 +33,5 @@ T {PH2B} -75 74 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=FILTB dir=in}
 L 4 -100 100 -80 100 {}
 T {FILTB} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=FILT dir=in}
-L 4 -100 120 -80 120 {}
-T {FILT} -75 114 0 0 0.15 0.15 {}
-T {@symname} 0 145 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 125 0 0 0.2 0.2 {hcenter=true}
 T {@name} -80 -35 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ xls_sel7 SEL7 DVDD VIN VSS BAD S7 S7B matlo_ls
 xls_ph1 PH1 DVDD VIN VSS BAD PH1V PH1VB matlo_ls
 xls_ph2 PH2 DVDD VIN VSS BAD PH2V PH2VB matlo_ls
 xls_filt FILT DVDD VIN VSS BAD FILTV FILTVB matlo_ls
-xrefilt VREF VREFF VSS PH1V PH1VB PH2V PH2VB FILTVB FILTV matlo_refilt
+xrefilt VREF VREFF VSS PH1V PH1VB PH2V PH2VB FILTVB matlo_refilt
 
 * analog blocks
 xbias VIN VSS IBIAS BEN BENB VBN VBNC VBNS VBP VBPC matlo_bias
