@@ -30,6 +30,9 @@ rcaps_filtb caps_filtb 0 1k
 xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb matlo_refilt
 icaps_x 0 xcaps.x dc 0 ac 0
 icaps_vreff 0 caps_vreff dc 0 ac 0
+* 1 TOhm from each to the pin's source gives the operating point a path, 0.1% of C1 at 1 kHz
+rcaps_hold_x xcaps.x caps_source 1t noisy=0
+rcaps_hold_vreff caps_vreff caps_source 1t noisy=0
 
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its first guess

@@ -1,8 +1,9 @@
 matlo_refilt: VREFF noise from a seeded reference noise through the running filter, against its estimate
 
-* The figures are at VREFF, whose transfer to VOUT the noise bench's .noise gives. The tolerances
-* and rshunt are those of the refilt bench, for the same reasons.
-.option method=gear reltol=1e-6 chgtol=1e-18 rshunt=1e30
+* The figures are at VREFF, whose transfer to VOUT the noise bench's .noise gives. rshunt is raised
+* as in the refilt bench. reltol is ten times looser than there, because 220 ms at the refilt
+* bench's tolerances would take hours, and the scaled noise at VREFF is some 40 uV.
+.option method=gear reltol=1e-5 rshunt=1e30
 
 .param vref=0.5
 .param period=800u
@@ -59,6 +60,9 @@ rcaps_filtb caps_filtb 0 1k
 xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb matlo_refilt
 icaps_x 0 xcaps.x dc 0 ac 0
 icaps_vreff 0 caps_vreff dc 0 ac 0
+* 1 TOhm from each to the pin's source gives the operating point a path, 0.1% of C1 at 1 kHz
+rcaps_hold_x xcaps.x caps_source 1t noisy=0
+rcaps_hold_vreff caps_vreff caps_source 1t noisy=0
 
 .param record=200m
 .csparam record_time={record}
