@@ -60,7 +60,7 @@ test: all
 	done
 
 # shortest block benches at the crossings the ranges allow, outside CI
-BLOCK_BENCHES := bias bbgen ota pass pgtrip pgcomp vgood ls refilt
+BLOCK_BENCHES := bias bbgen ota pass pgtrip pgcomp vgood ls refilt refilt_line
 CROSSINGS := signoff/crossings/matlo_crossings.toml
 crossings: all
 	@mkdir -p build/crossings

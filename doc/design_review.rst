@@ -286,3 +286,97 @@ Findings on the first cut
      - Bench logic, row ``logic_bench``: a TRIM change while running, its bits 2 to 6 ns apart
        across a clock edge, leaves SEL, PGOOD and the model's VOUT unchanged for 20 us, and the
        next wake takes the new code. Every code from 0 to 7 is woken in the same bench.
+
+Findings on the reference noise filter
+--------------------------------------
+
+The plan's section on the reference noise filter was read by one reader with no part in it,
+before anything was built, and the three departures of the built cell from it (a dummy of the
+bypass, a second dummy of S2 and a switch that holds X while bypassed) were read afterwards by
+another. Figures come from the clean-clone run of ``signoff run signoff/matlo.toml`` at the four
+corners. The filter is not drawn, so the figures of the refilt and refilt_line benches come from
+its schematic, and benches that hold the core simulate matlo_ea from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - fs of 250 kHz with C1 of 1 pF and C2 of 40 pF puts the corner at 995 Hz, and a 1 Hz corner
+       at that fs needs C1 near 1 fF, where S1's overlap charge alone leaves 47 mV of offset.
+     - serious
+     - C1 of 0.2 pF with half-size dummies, fs of 1.25 kHz from PH1 and PH2 one clock wide and one
+       clock apart every 800 cycles, C2 of 40 pF.
+     - Bench refilt, row ``refilt_corner`` (at most 2 Hz): 0.996 to 1.002 Hz over the four corners. Bench logic, row
+       ``logic_bench``: the phases' width, spacing and period.
+   * - F2
+     - C1 samples the reference through about 15 kOhm, so the reference's noise up to some 16 MHz
+       folds into the band, 160 times its density at 1.25 kHz.
+     - serious
+     - An anti-alias RC of 13 MOhm of rhigh and 20 pF (pole near 610 Hz) between the pin and S1,
+       and an estimate that adds the sampled noise at X, spread over fs/2.
+     - Bench noise, rows ``refilt_noise_reference`` (at most 60 uVrms with 1 uV/rtHz behind the
+       pin): 36.05 to 48.71 uVrms, ``noise`` and ``noise_corners`` with the filter's own noise: 36.04 to 48.70 uVrms, of which the running filter's own noise is 5.4 to 7.1 uVrms, both
+       estimates. ``make refnoise`` checks the estimate at VREFF with a seeded transient.
+   * - F3
+     - Input pairs on VREFF that changed their bias state while the bypass is open would leave
+       their charge on C2 for seconds.
+     - serious
+     - Nothing on VREFF changes its bias state while SB is open. The OTA and the comparator are
+       biased from BEN and settle during the wake with SB closed.
+     - Bench wake, row ``refilt_bypass_step`` (at most 1 mV): 0.004 to 0.133 mV at 0, 1 and 2 mA, and ``refilt_bypass_pgood``,
+       PGOOD held through the opening at every corner and load.
+   * - F4
+     - A short with FILT set once and kept left VREFF 12 mV high after the wells returned, and
+       PGOOD rose at +2.4%.
+     - serious
+     - FILT is the registered good flag, cleared with PG_CMP, so SB closes on every droop and
+       opens only after a new count.
+     - Bench droop, rows ``refilt_droop_dropped`` and ``refilt_droop_vreff`` (within 0.1 mV of the
+       reference over 10 us after PGOOD returns from a 0 to 2 mA step): PGOOD and FILT fall at every corner, and VREFF then lies within 0.024 to 0.062 mV. Bench logic:
+       FILT low from PG_CMP's fall until the next good flag, also with the clock stopped.
+   * - F5
+     - The corner range, the noise claim and the offset budget disagreed, and wide S1 and S2 raise
+       the offset and the ripple.
+     - minor
+     - Corner at most 2 Hz, noise as a total, offset within 0.25 mV, S1 and S2 at 0.3 um by
+       0.45 um. The quiet leak is counted in the offset. A still copy of the built cell reads 1.4 to
+       2.8 fA into VREFF at its quiet state, and the later reading found 8.4 fA from a 4 um bypass
+       alone at 85 C, against the 1 fA of this finding.
+     - Bench refilt, rows ``refilt_offset``: 0.013 to 0.026 mV, ``refilt_supply``: 0.17 to 0.60 nA. Bench ripple,
+       row ``refilt_ripple`` (at most 10 uV at VOUT): 2 to 4 uV peak to peak. C1 settles with time constants of
+       4.0 to 15.6 ns.
+   * - F6
+     - The switches' gates swing to VIN, so the offset moves with VIN, beyond what PSRR at 10 Hz
+       allows.
+     - serious
+     - A row bounds the change. With these switches it is small without dummies (+7 to +9 uV): the
+       injections of S1 and S2 onto X cancel in the charge per period. The -15 and -60 uV of the
+       earlier trial did not reproduce.
+     - Bench refilt, row ``refilt_offset_change`` (within 30 uV): +6.9 to +8.6 uV. Bench refilt_line, row
+       ``refilt_vin_step``, a free VREFF through a 0.5 V step of VIN: 3.2 to 4.2 uV.
+   * - F7
+     - A 260 us anti-alias time constant leaves C0 behind a reference that rises with VIN, and the
+       running filter pulls VREFF toward it for a second.
+     - minor
+     - The bypass also shorts the anti-alias resistor.
+     - Bench vinramp, row ``refilt_vinramp_vreff`` (within 0.25 mV from the first good flag to
+       100 us after it, the reference rising with VIN): 0.055 to 0.096 mV.
+   * - F8
+     - Reading the quiet leak from the holding source's current, which C2's series resistors
+       resolve only to 3.5 fA, put 15 to 60 uV of noise into the offset, and the offset's change
+       read -53.5 uV at ff_hot.
+     - serious
+     - The leak comes from a still copy fed through 100 GOhm.
+     - Bench refilt at the four corners, as F6.
+   * - F9
+     - A dummy of the bypass on VREFF, its gate at VIN while the filter runs, coupled 114 to 147 ppm
+       of a VIN step onto the free VREFF, -69 dB at VOUT at 10 Hz.
+     - serious
+     - The dummy is removed and SB narrowed from 4 um to 1 um.
+     - Bench refilt_line, row ``refilt_vin_step``: 3.2 to 4.2 uV. Bench refilt: SB's opening moves VREFF by -20 to -53 uV.

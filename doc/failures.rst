@@ -345,3 +345,137 @@ when the flat code lines were given vertices 5 ns after each segment boundary in
 with the same waveforms, because each vertex restarts the time step. The sources now have
 vertices only where their level changes, and the code lines switch in 5 ns.
 
+Filter outputs untimed from PG_CMP
+----------------------------------
+
+The first flow run with FILT, PH1 and PH2 met every slack (4.540 ns setup at the slow corner), but
+OpenSTA found no path from PG_CMP to FILT, because it skips the registers' clear-to-output arcs by
+default. The fall of FILT with PG_CMP, which closes the filter's bypass, was therefore not timed.
+The timing sessions now enable those arcs. The worst setup path became VIN_OK through the clears of
+the reset synchroniser and of PH2, at 2.927 ns at the slow corner and 4.136 ns at the fast one.
+
+Logic bench did not compile with a default array pattern
+--------------------------------------------------------
+
+The logic bench stopped at compilation in Icarus with a syntax error on an unpacked array that was
+initialised with a default pattern. The array is now initialised with an explicit list.
+
+Shrinking the noise settle's raw file
+-------------------------------------
+
+With the noise bench's settle stored from 40 us, a ``linearize`` of the transient kept the raw file
+small, but it added a plot, so ngspice numbered the noise plots one higher. ``setplot noise2`` then
+selected the spectrum, and the noise figure was empty. ``cutout`` did not keep to its time range
+and dropped the last point. The bench now sets ``option interp`` before the transient, which
+stores the output on the 0.2 us grid in the same plot and keeps the last point at 50 us.
+
+Reference filter bench's offset from the bench's own leak
+---------------------------------------------------------
+
+The refilt bench read an offset of -11.7 mV at tt, and X leaked about -1 pA. The configuration's
+rshunt of 1e12 puts 0.5 pA on every 0.5 V node, 0.4 fC per fs period on X and VREFF, as large as
+C1 times 10 mV. The deck's own ``.option`` line, which comes after the configuration's and
+overrides it, raises rshunt to 1e30, and X then leaks -5 to +0.5 fA. The same leak ramped VOUT by
+about 25 uV a period in the ripple bench, which raises rshunt for its run too.
+
+Reference filter bench without an operating point
+-------------------------------------------------
+
+With every switch open X floats, and the refilt bench's operating point failed and fell back to a
+transient start with X at 0.03 V. The bench gives X its start value at VREF with ``.ic``.
+
+Filter bench results lost across runs
+-------------------------------------
+
+The refilt bench runs its deck several times with alterparam and reset, and the results of the
+first runs were lost, because each transient starts a new plot and ``let`` vectors belong to the
+plot in use. The running results are kept in the ``const`` plot. A ``setplot new`` for the
+charge data placed before the figures hid every figure, and every row read "not measured". The
+data are now written after the figures.
+
+Corner row voided by the planted fault
+--------------------------------------
+
+The settling time constant of C1 was first measured from crossings of X. Under the planted fault
+with S2 on PH1 those crossings never happened, the run was voided and the corner row read "not
+measured" instead of missed. The settling is now measured from the area under the settling error,
+which cannot fail.
+
+Filter offset that moved with the time step
+-------------------------------------------
+
+The refilt bench first integrated the holding source's current over a whole fs period. Its offset
+moved with the largest time step through the quiet 800 us (+19 uV at tt with 1 us, -10 uV with
+0.1 us), on currents of femtoamperes. The charge was then integrated across the second period's
+edges alone (809 to 822 us) and the quiet leak taken from the holding source's current at the
+operating point, but that current resolves only in steps of about 3.5 fA, because C2's five
+cap_cmim carry 55 mOhm series resistors on a 0.5 V node, and one step is 15 uV of offset at
+ff_hot. The offset's change with VIN read -53.5 uV at ff_hot in a clean-clone run, against 30 uV.
+The quiet leak now comes from a still copy of the cell at its quiet state, fed at VREFF through
+100 GOhm, whose drop resolves it to attoamperes. The change then reads 8.6 uV at tt and at ff_hot.
+
+Ripple bench without an operating point
+---------------------------------------
+
+The ripple bench needs reltol 1e-6 for microvolts on a 1.2 V output, and at that tolerance gmin
+and source stepping failed, even from the settled state as a ``.nodeset``, and ngspice fell back
+to a transient start. The bench now settles at the configuration's tolerances, reloads the
+circuit with the settled node voltages as ``.ic`` (``matlo.nodeset`` with ``ic``) and only then
+tightens reltol and raises rshunt.
+
+Bypass opening left VREFF off by 0.12 mV
+----------------------------------------
+
+With the bypass SB at 4 um, its gate charge left VREFF 63 to 183 uV low as it opened (refilt
+bench, four corners and the crossings), and the droop bench read VREFF 0.115 mV from the
+reference after PGOOD returned at tt, against 0.1 mV. A half-size dummy of SB on VREFF, driven by
+FILT, took the charge back (SB's opening then moved VREFF by -0.2 to -17 uV), but its gate sits at
+VIN while the filter runs, and its channel coupled 114 to 147 ppm of a VIN step onto the floating
+VREFF, 57 to 74 uV for 0.5 V, which decays only with the filter's 160 ms. SB is now 1 um wide,
+with no dummy. Its opening moves VREFF by -36 uV at tt and -53 uV at ff_hot, the droop bench reads
+0.024 to 0.062 mV, and the refilt_line bench bounds VREFF's move through a VIN step.
+
+Ripple from S2's edges
+----------------------
+
+With S2's dummy on X alone the ripple bench read 11 uV peak to peak at VOUT at tt, against 10 uV,
+with VOUT's peak at PH2's falling edge. S2's channel charge moves VREFF by about 5 uV at each of
+its edges. Moving the dummy from X to VREFF raised the offset to 1.42 mV and its change with VIN
+to 747 uV, because the charge that S2 leaves on X at its turn-off is charge that C1 keeps from
+VREFF. S2 now has a half-size dummy on each side, and the ripple reads 7 uV at tt with the offset
+unchanged.
+
+Glitch on the VREF pin as the bypass opens
+------------------------------------------
+
+The droop and VIN-ramp benches first compared VREFF with the VREF pin and read 15 mV, from a
+nanosecond kick of the pin as the bypass's gate falls, through the pin's 1 kOhm. Both benches
+now compare VREFF with the reference at its source, ahead of the pin's resistor.
+
+C1 left floating through the wake
+---------------------------------
+
+The ripple bench read 13 uV peak to peak at ss_cold, against 10 uV, with VREFF stepping -3.9 uV at
+the second transfer. X floats while the bypass is closed and had leaked to about 0 V, so the first
+PH1 dumped C1's missing charge onto C0 and pulled the anti-alias node down by 5 mV, which then
+recovered with its 260 us time constant and was still 0.8 mV low at the second transfer. The
+refilt bench did not see it, because it starts X at VREF. A minimum switch MSX from X to VREFF,
+driven by FILTB like the bypass, now holds X at VREFF while the filter is bypassed.
+
+Noise bench's operating point at ss_hot
+---------------------------------------
+
+The noise bench's operating points at ss_hot failed gmin and source stepping and came from
+ngspice's transient fallback, once the bench carried the filter's capacitance copy, whose X and
+VREFF have no path but the configuration's rshunt. Both nodes now have 1 TOhm to the copy's
+reference source, which changes C1 at 1 kHz by 0.1%, and the operating points converge.
+
+Transient check of the noise estimate too slow
+----------------------------------------------
+
+The first transient check ran the whole analog core with the seeded reference noise, and 4 ms
+of it took over 7 CPU-minutes, so 200 ms would have taken hours. It now runs the filter alone,
+whose VREFF the estimate describes before the loop's transfer. At the refilt bench's tolerances
+each step of the noise generator still took tens of time points through the pin's picosecond
+time constant. The generator's samples now pass through a 1 us time constant, and the
+transient runs at reltol 1e-5, about 10 s a millisecond at tt.
