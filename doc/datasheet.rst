@@ -943,9 +943,10 @@ noise up to the switches' bandwidth from folding into the band.
 
 While the good flag is low (in reset, through the wake, and from any fall of PG_CMP until a new
 count has passed) FILT is low, and the bypass SB ties VREFF to the VREF pin, MSR shorts R0 and MSX
-ties X to VREFF, so that C1 holds the reference's charge when the first PH1 comes. The wake, its count and the wake rows are then those of an unfiltered
-reference, C0 follows a reference that rises with VIN, and any droop returns the charge that the
-input pairs' gates moved onto VREFF through SB within microseconds. FILT, PH1 and PH2 each pass
+ties X to VREFF, so that C1 holds the reference's charge when the first PH1 comes. The wake, its
+count and the wake rows are then those of an unfiltered reference, C0 follows a reference that
+rises with VIN, and any droop returns the charge that the input pairs' gates moved onto VREFF
+through SB within microseconds. FILT, PH1 and PH2 each pass
 through a level shifter of their own, whose forced safe state (DVDD absent or BAD high) closes
 the bypass and holds both phases low.
 
@@ -957,8 +958,8 @@ the bypass and holds both phases low.
      - Reason
    * - R0
      - rhigh, 0.5 um wide, 40 segments of 109.2 um
-     - 13 MOhm, with C0 a pole near 610 Hz at tt (490 Hz with high-resistance rhigh, 850 Hz with
-       low), below fs/2
+     - 13 MOhm, with C0 a pole near 610 Hz at tt, below fs/2 (about 490 Hz and 850 Hz at the
+       high and low resistance corners, worked from the rhigh model's sheet resistance)
    * - C0
      - three cap_cmim of 66.5 um square
      - 20 pF
@@ -989,9 +990,8 @@ the bypass and holds both phases low.
      - holds X at VREFF while bypassed
 
 The rows below hold every corner, in the clean-clone run of ``.ci/run`` at commit c90160c
-(``signoff run signoff/matlo.toml``). The corner, offset, offset
-change, VIN step and supply current come from block benches of the filter's schematic with its
-three level shifters: refilt holds VREFF with a bench source and reads the charge per fs period
+(``signoff run signoff/matlo.toml``). The corner, offset, offset change, VIN step and supply
+current come from block benches of the filter's schematic with its three level shifters: refilt holds VREFF with a bench source and reads the charge per fs period
 at VREFF and VREFF plus and minus 10 mV (its slope gives fs C1, its zero the offset, the quiet
 leak counted), and refilt_line steps VIN by 0.5 V with VREFF free. The others come from benches
 that hold the whole core with the extracted matlo_ea: ripple drives the phases from its own
@@ -1089,15 +1089,39 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 figure with the filter running is an estimate (``matlo/refnoise.py``, after the noise bench). The
 regulator's .noise with the bypass closed gives its own noise and the transfer from the reference
 to VOUT. A copy of the filter with S1 closed gives the noise at X, 126 to 165 uVrms over the
-corners (about kT/C1) from 0.1 Hz to 10 GHz, to which S2's own sample adds kT/C1, and the transfer of the reference to X. These
-samples, white over fs/2, pass the recursion VREFF += C1/(C1+C2) (X - VREFF) and are held for a
+corners (about kT/C1) from 0.1 Hz to 10 GHz, to which S2's own sample adds kT/C1, and the
+transfer of the reference to X. These samples, white over fs/2, pass the recursion VREFF += C1/(C1+C2) (X - VREFF) and are held for a
 period, and the loop's transfer takes them to VOUT, where they add in power to the regulator's own
 noise. C1 and C2 come from their admittance at 1 kHz. The closed bypass's own noise stays in the
 regulator's figure, which overstates the estimate, because the running filter has none. The
 filter adds 5.4 to 7.1 uVrms at VOUT, and a reference of 1 uV/rtHz behind the pin adds under
 1 uVrms, where it would add some 760 uVrms without the filter.
 
-{REFNOISE}
+``make refnoise`` checks the estimate once at tt with a transient of the filter alone, with its
+three level shifters and the reference fed by a seeded generator through the pin's 1 kOhm (``make
+refnoise`` in this work tree, 200 ms of record after 20 ms, 38 CPU-minutes). The generator runs at
+a hundred times 1 uV/rtHz, and the figures are scaled back, because the path is linear. Its
+devices are silent, so it checks the reference's share, which the estimate takes through the
+samples at X, the filter's recursion and the hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band at VREFF
+     - Transient (uVrms)
+     - Estimate (uVrms)
+   * - 10 Hz to 100 kHz
+     - 0.550
+     - 0.374
+   * - 50 Hz to 100 kHz
+     - 0.142
+     - 0.168
+
+From 50 Hz up the two agree within 15%, and from 1 kHz up within 3%. Below 50 Hz the record
+holds only a few 5 Hz bins, into which the filter's far larger power below 10 Hz leaks through
+the window, so the 10 Hz figure is bounded within a factor of 1.5 only. At the loop's gain of
+about 2.4, even the transient's figure is 1.3 uVrms at VOUT, which adds 0.02 uVrms to the
+40.0 uVrms at tt.
 
 The filter's capacitors take C0 13,267 um2, C1 132 um2 and C2 26,645 um2 of cap_cmim, and R0
 about 4,400 um2 of rhigh at a 1 um pitch, about 44,500 um2 in all before spacing. The filter is

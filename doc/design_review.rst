@@ -7,8 +7,8 @@ fix that the design carries and the run that covers it. Figures come from ``sign
 signoff/matlo.toml``, each with its bench. The benches simulate the extracted layout of
 matlo_ea (the OTA, the generator and Cc) and the schematic netlists of every other block, so a
 figure of a bench that holds matlo_ea (accuracy, noise, psrr, stability, wake, iq, shutdown,
-system, loadstep, pass, pgtrip and the wake-up and supply benches) comes from the extracted core,
-and the figure of any other block bench from the schematic.
+system, loadstep, ripple, droop, pass, pgtrip and the wake-up and supply benches) comes from the
+extracted core, and the figure of any other block bench from the schematic.
 
 Findings on the plan
 --------------------
@@ -322,7 +322,9 @@ its schematic, and benches that hold the core simulate matlo_ea from its extract
        and an estimate that adds the sampled noise at X, spread over fs/2.
      - Bench noise, rows ``refilt_noise_reference`` (at most 60 uVrms with 1 uV/rtHz behind the
        pin): 36.05 to 48.71 uVrms, ``noise`` and ``noise_corners`` with the filter's own noise: 36.04 to 48.70 uVrms, of which the running filter's own noise is 5.4 to 7.1 uVrms, both
-       estimates. ``make refnoise`` checks the estimate at VREFF with a seeded transient.
+       estimates. ``make refnoise``, a seeded transient of the filter alone at tt, gives the reference's
+       share at VREFF within 15% of the estimate from 50 Hz up (0.142 against 0.168 uVrms), and
+       0.550 against 0.374 uVrms from 10 Hz, where its 200 ms record has few bins.
    * - F3
      - Input pairs on VREFF that changed their bias state while the bypass is open would leave
        their charge on C2 for seconds.

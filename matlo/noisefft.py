@@ -9,6 +9,10 @@ import numpy
 from matlo import refnoise
 
 BAND_HZ = (10.0, 100e3)
+
+# a 200 ms record holds few periodogram bins near 10 Hz, where the filter's far larger power below
+# 10 Hz leaks in through the window, so the comparison is also made from 50 Hz up
+UPPER_BAND_HZ = (50.0, 100e3)
 SCALE_LINE = re.compile(r"^noise_scale\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -65,10 +69,11 @@ def main(folder):
     scale = read_scale(folder / "run.log")
     capacitors = refnoise.read_figures(folder / "run.log", ("filter_c1_ff", "filter_c2_pf"))
     sample = refnoise.read_spectrum(folder / "sample_noise.txt")
-    estimated = refnoise.reference_at_vreff(sample, capacitors["filter_c1_ff"] * 1e-15,
-                                            capacitors["filter_c2_pf"] * 1e-12)
-    print(f"vreff_transient_uvrms = {band_rms(step, value) / scale * 1e6:.6g}")
-    print(f"vreff_estimate_uvrms = {estimated * 1e6:.6g}")
+    c1, c2 = capacitors["filter_c1_ff"] * 1e-15, capacitors["filter_c2_pf"] * 1e-12
+    for label, band in (("", BAND_HZ), ("_from_50hz", UPPER_BAND_HZ)):
+        estimated = refnoise.reference_at_vreff(sample, c1, c2, band)
+        print(f"vreff_transient{label}_uvrms = {band_rms(step, value, band) / scale * 1e6:.6g}")
+        print(f"vreff_estimate{label}_uvrms = {estimated * 1e6:.6g}")
     print(f"record_ms = {len(value) * step * 1e3:.6g}")
 
 

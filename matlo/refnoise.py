@@ -109,9 +109,9 @@ def held_shape(frequency, share):
     return recursion * hold
 
 
-def filter_noise(loop, sample_variance, share):
+def filter_noise(loop, sample_variance, share, band=None):
     """Mean square at VOUT, within the band, of the samples' noise through filter and loop."""
-    low, high = BAND_HZ
+    low, high = band or BAND_HZ
     steps = int(round((high - low) / GRID_HZ))
     total = 0.0
     for index in range(steps):
@@ -127,12 +127,13 @@ def reference_variance(sample):
     return REFERENCE_DENSITY ** 2 * integrate_log(gain, 0, sample[0][0], sample[-1][0])
 
 
-def reference_at_vreff(sample, c1, c2):
+def reference_at_vreff(sample, c1, c2, band=None):
     """Band rms at VREFF of the reference's noise, through the samples alone."""
     if c1 <= 0 or c2 <= 0:
         raise NoiseError("capacitances must be positive")
-    unity = [(BAND_HZ[0] / 2, 1.0, 1.0), (BAND_HZ[1] * 2, 1.0, 1.0)]
-    return math.sqrt(filter_noise(unity, reference_variance(sample), c1 / (c1 + c2)))
+    low, high = band or BAND_HZ
+    unity = [(low / 2, 1.0, 1.0), (high * 2, 1.0, 1.0)]
+    return math.sqrt(filter_noise(unity, reference_variance(sample), c1 / (c1 + c2), (low, high)))
 
 
 def estimate(loop, sample, c1, c2, kelvin):

@@ -42,7 +42,8 @@ def test_main_scales_back(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["vreff_transient_uvrms"]) == pytest.approx(1e3 * numpy.sqrt(0.4) / 100, rel=0.05)
     assert float(lines["record_ms"]) == pytest.approx(40, rel=1e-3)
-    assert float(lines["vreff_estimate_uvrms"]) > 0
+    assert float(lines["vreff_estimate_uvrms"]) > float(lines["vreff_estimate_from_50hz_uvrms"]) > 0
+    assert float(lines["vreff_transient_from_50hz_uvrms"]) < float(lines["vreff_transient_uvrms"])
 
 
 def test_uneven_grid_fails(tmp_path):

@@ -114,8 +114,9 @@ A whole `make test` took 158 CPU-minutes, 27.6 minutes on 8 cores, in the clean-
 
 `make crossings` runs the block benches at the crossings that the specification's ranges allow,
 and `make ramps` the 1 ms VIN ramp at every corner, both outside CI. `make refnoise` checks the
-noise estimate of the running reference filter once at tt with a 200 ms transient from a seeded
-reference noise, outside CI (about an hour), and writes its logs under build/refnoise/. `make model-speed` times the
+noise estimate of the running reference filter once at tt with a 200 ms transient of the filter
+from a seeded reference noise, outside CI (about 40 CPU-minutes), and writes its logs under
+build/refnoise/. Its recorded result is in the datasheet. `make model-speed` times the
 transistors and the behavioural model on the load-step record at typical and writes both times
 and their ratio to build/model/speed.txt. `make layout` draws matlo_ea in Magic under
 build/layout/, and `make flow` takes the sequencer through the stock OpenROAD flow under
