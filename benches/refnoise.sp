@@ -38,31 +38,8 @@ xls3 filt_in dvdd vin 0 0 filt filtb matlo_ls
 xdut vref vreff 0 ph1 ph1b ph2 ph2b filtb matlo_refilt
 .ic v(xdut.x)={vref} v(vreff)={vref}
 
-* the same filter with S1 closed, for the estimate's samples at X
-vsample sample_source 0 dc {vref} ac 1
-rsample sample_source sample_pin 1k noisy=0
-rsample_ph1 vin sample_ph1 1k
-rsample_ph1b sample_ph1b 0 1k
-rsample_ph2 sample_ph2 0 1k
-rsample_ph2b vin sample_ph2b 1k
-rsample_filtb sample_filtb 0 1k
-vsample_hold sample_vreff 0 {vref}
-xsample sample_pin sample_vreff 0 sample_ph1 sample_ph1b sample_ph2 sample_ph2b sample_filtb matlo_refilt
-
-* and with every switch open, X and VREFF driven by ac currents for C1 and C2
-vcaps caps_source 0 {vref}
-rcaps caps_source caps_pin 1k noisy=0
-rcaps_ph1 caps_ph1 0 1k
-rcaps_ph1b vin caps_ph1b 1k
-rcaps_ph2 caps_ph2 0 1k
-rcaps_ph2b vin caps_ph2b 1k
-rcaps_filtb caps_filtb 0 1k
-xcaps caps_pin caps_vreff 0 caps_ph1 caps_ph1b caps_ph2 caps_ph2b caps_filtb matlo_refilt
-icaps_x 0 xcaps.x dc 0 ac 0
-icaps_vreff 0 caps_vreff dc 0 ac 0
-* 1 TOhm from each to the pin's source gives the operating point a path, 0.1% of C1 at 1 kHz
-rcaps_hold_x xcaps.x caps_source 1t noisy=0
-rcaps_hold_vreff caps_vreff caps_source 1t noisy=0
+* copies of the filter for the estimate
+.include $ROOT/benches/include/refilt_copies.inc
 
 .param record=200m
 .csparam record_time={record}
