@@ -112,7 +112,7 @@ foreach delta -0.01 0 0.01
   alterparam vhold=$&held
   alterparam vbegin=$&held
   reset
-  tran 1n 1.2m 0 1u
+  tran 1n 825u 0 1u
   meas tran q_edges integ i(vhold) from=809u to=822u
   meas tran leak_node find v(leak_vreff) at=0
   let i_quiet = (leak_node - vref_value)/100e9
@@ -124,7 +124,7 @@ foreach delta -0.01 0 0.01
   let vholds[index] = v(vreff)[0]
   let charges[index] = q_period
   let pins[index] = v_pin
-  meas tran q_vin integ i(vvin) from=400u to=1.2m
+  meas tran q_vin integ i(vvin) from=21u to=821u
   let supplies[index] = q_vin
   let index = index + 1
 end
@@ -147,7 +147,7 @@ alterparam vbegin=$&vref_value
 foreach supply 1.5 2.0
   alterparam vdd=$supply
   reset
-  tran 1n 1.2m 0 1u
+  tran 1n 825u 0 1u
   meas tran q_edges integ i(vhold) from=809u to=822u
   meas tran leak_node find v(leak_vreff) at=0
   let i_quiet = (leak_node - vref_value)/100e9

@@ -20,8 +20,8 @@ rph2_run ph2_source ph2_run 1k
 .control
 * settle the regulator in a transient, then reload the circuit with that state as its start
 * The start is given as .ic, because gmin and source stepping fail at reltol 1e-6 even from the
-* settled state as a guess.
-tran 0.2u 50u 49.6u 20n
+* settled state as a guess. The settle takes steps of up to 0.2 us, as the psrr bench's does.
+tran 0.2u 50u 49.6u 0.2u
 set filetype=ascii
 write settle.raw
 shell PYTHONPATH=$ROOT python3 -m matlo.nodeset settle.raw run.sp settled.sp ic
