@@ -989,7 +989,7 @@ the bypass and holds both phases low.
      - sg13_hv_nmos 0.3 um by 0.45 um, gate FILTB
      - holds X at VREFF while bypassed
 
-The rows below hold every corner, in the clean-clone run of ``.ci/run`` at commit c90160c
+The rows below hold every corner, in the clean-clone run of ``.ci/run`` at commit b2111b7
 (``signoff run signoff/matlo.toml``). The corner, offset, offset change, VIN step and supply
 current come from block benches of the filter's schematic with its three level shifters: refilt holds VREFF with a bench source and reads the charge per fs period
 at VREFF and VREFF plus and minus 10 mV (its slope gives fs C1, its zero the offset, the quiet

@@ -109,8 +109,9 @@ configuration in `signoff/`:
 
     make test
 
-A whole `make test` took 158 CPU-minutes, 27.6 minutes on 8 cores, in the clean-clone run of
-`.ci/run` at commit c90160c (user and system time).
+A whole `make test` took 165 CPU-minutes, 28.3 minutes on 8 cores, in the clean-clone run of
+`.ci/run` at commit b2111b7 (user and system time). Two earlier clean-clone runs of the same
+benches took 158 and 192 CPU-minutes, so the host's speed moves the figure by some 20%.
 
 `make crossings` runs the block benches at the crossings that the specification's ranges allow,
 and `make ramps` the 1 ms VIN ramp at every corner, both outside CI. `make refnoise` checks the
