@@ -1518,7 +1518,7 @@ applies to a copy of the project before it reruns the row named here.
        row takes sixteen runs where this one takes four
    * - ``pgood_from_count``
      - PGOOD taken from the settling count alone
-     - row ``logic_bench``: 91 failed checks
+     - row ``logic_bench``: 220 failed checks
    * - ``joined_wells``
      - the input pair's well tied to VIN in the layout script of matlo_ea
      - LVS of matlo_ea (configuration ``signoff/matlo_ea.toml``)
