@@ -93,7 +93,7 @@ C {sg13g2_pr/cap_cmim.sym} -140 110 0 0 {name=C1 model=cap_cmim spiceprefix=X w=
 N -140 140 -140 340 {}
 T {C1, 0.2 pF, so the charge} -160 240 0 0 0.2 0.2 {}
 T {injected per period over C1} -160 255 0 0 0.2 0.2 {}
-T {stays near 0.1 mV} -160 270 0 0 0.2 0.2 {}
+T {stays well under 0.25 mV} -160 270 0 0 0.2 0.2 {}
 N 60 0 60 80 {}
 C {sg13g2_pr/cap_cpara.sym} 60 110 0 0 {name=CX model=cparasitic spiceprefix=X C=2f}
 N 60 140 60 340 {}
