@@ -145,8 +145,10 @@ def estimate(loop, sample, c1, c2, kelvin):
     sampled = integrate_log(sample, 0, sample[0][0], sample[-1][0])
     switch = BOLTZMANN * kelvin / c1
     reference = reference_variance(sample)
-    quiet = filter_noise(loop, sampled + switch, share)
-    noisy = filter_noise(loop, sampled + switch + reference, share)
+    # the filter and loop are linear in the samples' variance, so one pass serves both references
+    per_variance = filter_noise(loop, 1.0, share)
+    quiet = per_variance * (sampled + switch)
+    noisy = per_variance * (sampled + switch + reference)
     corner = SAMPLE_RATE * share / (2 * math.pi)
     return {
         "vout_uvrms": math.sqrt(loop_power + quiet) * 1e6,
