@@ -40,8 +40,7 @@ tran 20n 20u uic
 * VIN is within its range from 1.5 V on
 meas tran peak_any max v(vout)
 meas tran peak_range max v(vout) from=$&t_range to=20u
-meas tran t_peak_any when v(vout)=peak_any
-meas tran vin_at_peak find v(vin) at=t_peak_any
+let vin_at_peak = vecmax(v(vin)*(v(vout) ge (peak_any - 10u)))
 let vout_mv = peak_range*1e3
 let vout_any = peak_any*1e3
 echo "vout_mv = $&vout_mv"

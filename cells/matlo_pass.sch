@@ -33,28 +33,28 @@ C {sg13g2_pr/cap_cpara.sym} 420 0 0 0 {name=CG model=cparasitic spiceprefix=X C=
 C {lab_pin.sym} 420 -30 0 0 {name=l1_c0 lab=GATE}
 C {lab_pin.sym} 420 30 0 0 {name=l1_c1 lab=VSS}
 T {gate wire across the pass array} 480 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MC1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MC1 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 860 30 0 0 {name=l2_D lab=CL}
 C {lab_pin.sym} 820 0 0 1 {name=l2_G lab=RUN}
 C {lab_pin.sym} 860 -30 0 0 {name=l2_S lab=VIN}
 C {lab_pin.sym} 860 0 0 0 {name=l2_B lab=VIN}
 T {switch} 900 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MC2 model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MC2 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1280 30 0 0 {name=l3_D lab=GATE}
 C {lab_pin.sym} 1240 0 0 1 {name=l3_G lab=VSS}
 C {lab_pin.sym} 1280 -30 0 0 {name=l3_S lab=CL}
 C {lab_pin.sym} 1280 0 0 0 {name=l3_B lab=VIN}
-T {limits the pull-up below the discharge current} 1320 -60 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RD model=rppd spiceprefix=X body=VSS w=1u l=19.4u m=1 b=0}
+T {keeps GATE near VIN against cc while VIN ramps, and still far below the discharge current} 1320 -60 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RD model=rppd spiceprefix=X body=VSS w=6u l=16u m=1 b=0}
 C {lab_pin.sym} 0 170 0 0 {name=l4_P lab=VOUT}
 C {lab_pin.sym} 0 230 0 0 {name=l4_M lab=DN}
-T {5 kOhm, so the discharge outruns the pass device's turn-off and cc's kick even with vout low} 60 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
+T {0.7 kOhm, so cc's current on a 10 us VIN ramp lifts VOUT by a few mV, and the discharge outruns cc's kick} 60 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=48u l=0.45u ng=12 m=1}
 C {lab_pin.sym} 440 170 0 0 {name=l5_D lab=DN}
 C {lab_pin.sym} 400 200 0 1 {name=l5_G lab=BIAS_ENB}
 C {lab_pin.sym} 440 230 0 0 {name=l5_S lab=VSS}
 C {lab_pin.sym} 440 200 0 0 {name=l5_B lab=VSS}
-T {small beside the 5 kOhm} 480 140 0 0 0.18 0.18 {}
+T {small beside the 0.7 kOhm} 480 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 840 200 0 0 {name=RT model=rppd spiceprefix=X body=VSS w=2u l=112.4u b=3 m=1}
 C {lab_pin.sym} 840 170 0 0 {name=l6_P lab=VOUT}
 C {lab_pin.sym} 840 230 0 0 {name=l6_M lab=TAP0}

@@ -21,8 +21,8 @@ module matlo_analog (
     localparam real PG_RISE = 0.97 * TARGET;
     localparam real PG_FALL = PG_RISE - 0.005;
 
-    // discharge through 5 kOhm, divider alone, loop settling after the slew
-    localparam real DISCHARGE_NS = 1000.0;
+    // discharge through 0.7 kOhm, divider alone, loop settling after the slew
+    localparam real DISCHARGE_NS = 160.0;
     localparam real DIVIDER_NS = 20000.0;
     localparam real SETTLE_NS = 1000.0;
 
