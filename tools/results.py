@@ -23,7 +23,7 @@ TYPICAL = [
     ("flow_routing", "tt"), ("noise_settle", "tt"), ("refilt_corner", "tt"), ("refilt_offset", "tt"),
     ("refilt_offset_change", "tt"), ("refilt_supply", "tt"), ("refilt_ripple", "tt"),
     ("refilt_noise_reference", "tt"), ("refilt_bypass_step", "tt"), ("refilt_droop_vreff", "tt"),
-    ("refilt_vinramp_vreff", "tt"),
+    ("refilt_vinramp_vreff", "tt"), ("vinramp_off_vout", "tt"),
 ]
 
 
