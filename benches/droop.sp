@@ -12,6 +12,7 @@ xload_ref load_gate load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 
 .control
+set num_threads=1
 save v(vout) v(pgood) v(pg_cmp) v(dvdd) v(filt) v(vref_src) v(xcore.xloop.vreff)
 
 * no step limit until VOUT nears the comparator's trip

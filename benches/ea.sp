@@ -16,6 +16,7 @@ rcsc vin csc 200k
 .include $ROOT/benches/include/load.inc
 
 .control
+set num_threads=1
 tran 0.1u 60u uic
 meas tran csp_end find v(xea.csp) at=59u
 meas tran nwp_end find v(xea.nwp) at=59u

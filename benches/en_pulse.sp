@@ -29,6 +29,7 @@ xen_drv en_drv en_src dvdd 0 sg13g2_buf_1
 ren en_drv en 1k
 
 .control
+set num_threads=1
 save v(en) v(pgood) v(dvdd) v(vout) v(trigger) v(timer)
 
 * steps of at most 50 ns, and 20 ns through each edge of the pulse

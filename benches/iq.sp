@@ -8,6 +8,7 @@ ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd})
 ren en_src en 1k
 
 .control
+set num_threads=1
 save i(vin) v(vout) v(pg_cmp)
 
 * no step limit until VOUT nears the comparator's trip

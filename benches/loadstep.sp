@@ -13,6 +13,7 @@ xload_ref load_gate load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 xload vout load_gate 0 0 sg13_hv_nmos w=200u l=1u ng=40
 
 .control
+set num_threads=1
 save v(vout) v(pg_cmp) v(dvdd)
 * steps of up to 0.2 us. with 0.5 us and with 1 us the run at tt stalled at a pnpMPA at 180 us,
 * where the load leaves zero

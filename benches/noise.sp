@@ -12,6 +12,7 @@ xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 .include $ROOT/benches/include/refilt_copies.inc
 
 .control
+set num_threads=1
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
 * steps stay at 20 ns. with 0.2 us the figures are the same, but the oscillating core of the Cc
 * fault then ends its settling where the operating point comes out regulating, and its noise passes

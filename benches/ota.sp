@@ -35,6 +35,7 @@ rcsc vin csc 200k
 .include $ROOT/benches/include/load.inc
 
 .control
+set num_threads=1
 * settle the loop in a transient, then reload the circuit with that state as its first guess
 tran 0.2u 50u 49.6u 20n
 set filetype=ascii

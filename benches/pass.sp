@@ -21,6 +21,7 @@ xpass_div vin 0 gate_div vout_forced fb_div pgfb_div run_off ben_div benb_div se
 + sel_div_off sel_div_off sel_div_off sel_div_off sel_div_off sel_div_off matlo_pass
 
 .control
+set num_threads=1
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
 tran 0.2u 50u 49.6u 50n
 set filetype=ascii

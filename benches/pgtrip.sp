@@ -17,6 +17,7 @@ xpg vin 0 dvdd vbp pgfb vref csc nwc pg_cmp matlo_pgcomp
 xload pg_buf pg_cmp dvdd 0 sg13g2_buf_1
 
 .control
+set num_threads=1
 save v(vout) v(pg_cmp) v(dvdd)
 tran 100n 220u 0 50n
 let pg_mid = v(pg_cmp) - 0.5*v(dvdd)

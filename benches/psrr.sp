@@ -9,6 +9,7 @@ xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 se
 .include $ROOT/benches/include/load.inc
 
 .control
+set num_threads=1
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
 * only the last 0.4 us is stored; the step limit is given because a start time would shrink the
 * default one to a fiftieth of the stored span

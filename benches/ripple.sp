@@ -18,6 +18,7 @@ vph2 ph2_source 0 pulse(0 {dvdd} 52u 5n 5n 995n 800u)
 rph2_run ph2_source ph2_run 1k
 
 .control
+set num_threads=1
 * settle the regulator in a transient, then reload the circuit with that state as its start
 * The start is given as .ic, because gmin and source stepping fail at reltol 1e-6 even from the
 * settled state as a guess. The settle takes steps of up to 0.2 us, as the psrr bench's does.

@@ -37,6 +37,7 @@ cph2 ph2 0 10f
 cfilt filt 0 10f
 
 .control
+set num_threads=1
 tran 10n 180u
 
 let vmid = 0.5*v(dvdd)[0]

@@ -8,6 +8,7 @@ ven en_src 0 pwl(0 0 2u 0 2.005u {dvdd} 60u {dvdd} 60.005u 0)
 ren en_src en 1k
 
 .control
+set num_threads=1
 save i(vin) v(vout) v(en) v(dvdd) v(pg_cmp)
 
 * no step limit until VOUT nears the comparator's trip

@@ -14,6 +14,7 @@ vinj fbi fbo dc 0 ac 0
 iinj 0 fbi dc 0 ac 0
 
 .control
+set num_threads=1
 * settle the regulator in a transient, then reload the circuit with that state as its first guess
 * only the last 0.4 us is stored; the step limit is given because a start time would shrink the
 * default one to a fiftieth of the stored span

@@ -8,6 +8,7 @@ ren en_src en 1k
 iload vout 0 pwl(0 0 75u 0 76u 1m 105u 1m 106u 2m 135u 2m 136u 0)
 
 .control
+set num_threads=1
 save v(vout) v(pgood) v(dvdd) v(en) v(pg_cmp)
 
 * no step limit until VOUT nears the comparator's trip

@@ -8,6 +8,7 @@ ren en_src en 1k
 .include $ROOT/benches/include/load.inc
 
 .control
+set num_threads=1
 save v(en) v(pgood) v(dvdd) v(vout) v(run) v(pg_cmp) v(filt)
 
 * no step limit until VOUT nears the comparator's trip

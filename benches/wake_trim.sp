@@ -50,6 +50,7 @@ ren en_src en 1k
 .include $ROOT/benches/include/load.inc
 
 .control
+set num_threads=1
 save v(en) v(pgood) v(dvdd) v(vout) v(pg_cmp)
 
 * no step limit until VOUT nears the comparator's trip
