@@ -47,7 +47,7 @@ Findings on the plan
        Bench pgcomp, row ``pgcomp_offset``: the mean less and plus three sigma span -1.14 to +1.62 mV over 20 mismatch samples at tt,
        and row ``pgcomp_offset_hot`` -1.24 to +1.62 mV at ff_hot. Bench wake_trim, rows ``wake_trim_*``, wakes at codes 0 and 7 with a DC
        offset between FBO and FBI that the trim search answers with those codes (-21.2 mV for code 0, +14.2 mV for code 7):
-       38.5 to 42.5 us, overshoot at most 0.34%, PGOOD error at most 0.010%, at the four corners and 0 and 2 mA.
+       38.5 to 42.5 us, overshoot at most 0.40%, PGOOD error at most 0.013%, at the four corners and 0 and 2 mA.
    * - R4
      - VIN arriving while EN is high skips the soft start and VOUT follows VIN.
      - serious
@@ -67,9 +67,9 @@ Findings on the plan
      - Shifter safe state: bench ls, row ``ls_safe``. Bench dvdd, rows ``dvdd_*``: DVDD ramped
        with EN low and then EN raised, DVDD removed while regulating and returned for a second
        wake. PGOOD falls with DVDD, the shifters rest in their safe state, the current from VIN
-       with DVDD absent is at most 15.5 nA, and the second wake takes 38.5 to 42.5 us. Bench
+       with DVDD absent is at most 15.9 nA, and the second wake takes 38.5 to 42.5 us. Bench
        clkstop, rows ``clkstop_*``: with the clock stopped in GOOD a droop clears PGOOD within
-       2.7 to 3.5 ns. Bench logic, row ``logic_bench``: 64 random register states with the clock
+       2.8 to 3.5 ns. Bench logic, row ``logic_bench``: 64 random register states with the clock
        stopped never give PGOOD with PG_CMP low. Row ``logic_reset``: a DVDD ramp with every
        register unknown and VIN_OK held low, with EN low and with EN high, leaves no output
        unknown. Bench dvdd_en (see C9) ramps DVDD with EN high on the transistors.
@@ -96,10 +96,10 @@ Findings on the plan
    * - R10
      - The clamp lifts the gate fast enough that Cc kicks VOUT up on shutdown.
      - minor
-     - The clamp's pull-up is a 1 um by 2 um PMOS, weaker than the discharge, now 5 kOhm (see the design failures for the soft start).
+     - The clamp's pull-up, two 8 um by 0.45 um PMOS, stays far below the current of the 0.7 kOhm discharge.
      - Bench shutdown prints ``kick_mv``. Bench en_pulse, rows ``en_pulse_*``: EN low for 2 us
-       in the soft start and while regulating. Measured: kick at most 2.5 mV, overshoot at most
-       0.30%, PGOOD cleared while EN is low and never early (error at most 0.0012%).
+       in the soft start and while regulating. Measured: kick at most 3.3 mV, overshoot at most
+       0.36%, PGOOD cleared while EN is low and never early (error at most 0.012%).
 
 Cases from the second reading
 -----------------------------
@@ -136,7 +136,7 @@ Cases from the second reading
      - serious
      - The pull-downs are 4 um wide against 0.5 um by 2 um latch devices.
      - Bench ls at ss_cold with VIN at 2.0 V, rows ``ls_worst_*``. Measured: 0.87 ns rising and 4.61 ns falling, safe state held.
-       Bench wake at the same crossing, rows ``wake_worst_*``: 39.5 us, overshoot at most 0.24%, PGOOD error at most 0.0001%.
+       Bench wake at the same crossing, rows ``wake_worst_*``: 39.5 us, overshoot at most 0.27%, PGOOD error at most 0.0098%.
    * - S4
      - The generator's diode in this kit is a vertical PNP whose collector is the substrate,
        so its emitter current is taken from the node it references.
@@ -221,7 +221,7 @@ Findings on the first cut
      - The detector's DVDD-absent node, buffered as DVDD_LOW, drives the EN shifter's FORCE, so
        ENV is held low while DVDD is absent.
      - Bench dvdd, rows ``dvdd_shutdown`` and ``dvdd_safe``, at every corner. Measured: at most
-       15.5 nA from VIN with DVDD removed after a run (ff_hot), and the shifters in their safe state.
+       15.9 nA from VIN with DVDD removed after a run (ff_hot), and the shifters in their safe state.
    * - C6
      - Spreads that CI did not sample. Over 20 mismatch samples at ff_hot the detector drew up
        to 2.27 uA at mean plus three sigma against 2 uA, the comparator's rising trip reached
@@ -286,6 +286,11 @@ Findings on the first cut
      - Bench logic, row ``logic_bench``: a TRIM change while running, its bits 2 to 6 ns apart
        across a clock edge, leaves SEL, PGOOD and the model's VOUT unchanged for 20 us, and the
        next wake takes the new code. Every code from 0 to 7 is woken in the same bench.
+   * - C11
+     - EN low, VIN ramped from 0 V in 10 us: VOUT reached 0.38 to 0.74 V, GATE lagging VIN.
+     - serious
+     - Clamp 8 um by 0.45 um, discharge 0.7 kOhm.
+     - Bench vinramp_off, row ``vinramp_off_vout``: 0.55 to 4.8 mV.
 
 Findings on the reference noise filter
 --------------------------------------
