@@ -44,7 +44,7 @@ C {lab_pin.sym} 1280 30 0 0 {name=l3_D lab=GATE}
 C {lab_pin.sym} 1240 0 0 1 {name=l3_G lab=VSS}
 C {lab_pin.sym} 1280 -30 0 0 {name=l3_S lab=CL}
 C {lab_pin.sym} 1280 0 0 0 {name=l3_B lab=VIN}
-T {keeps GATE near VIN against cc while VIN ramps, and still far below the discharge current} 1320 -60 0 0 0.18 0.18 {}
+T {holds GATE near VIN against cc while VIN ramps} 1320 -60 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RD model=rppd spiceprefix=X body=VSS w=6u l=16u m=1 b=0}
 C {lab_pin.sym} 0 170 0 0 {name=l4_P lab=VOUT}
 C {lab_pin.sym} 0 230 0 0 {name=l4_M lab=DN}

@@ -96,7 +96,7 @@ Findings on the plan
    * - R10
      - The clamp lifts the gate fast enough that Cc kicks VOUT up on shutdown.
      - minor
-     - The clamp's pull-up, two 8 um by 0.45 um PMOS, stays far below the current of the 0.7 kOhm discharge.
+     - The clamp is two 8 um by 0.45 um PMOS, and the 0.7 kOhm discharge takes the current that Cc passes to VOUT as the gate rises.
      - Bench shutdown prints ``kick_mv``. Bench en_pulse, rows ``en_pulse_*``: EN low for 2 us
        in the soft start and while regulating. Measured: kick at most 3.3 mV, overshoot at most
        0.36%, PGOOD cleared while EN is low and never early (error at most 0.012%).
