@@ -893,8 +893,8 @@ figures are from ``signoff run signoff/matlo.toml``, except the 1 ms ramp:
      - overshoot at most 0.012%, PGOOD 33.5 to 37.5 us after the ramp and never early
    * - VIN from 0 V in 1 ms, EN high, 1 mA
      - ``make ramps``, outside CI
-     - overshoot 0.19 to 0.28%, PGOOD 41 to 270 us before the ramp ends with VOUT within
-       0.27% of its final value (``make ramps``, 2026-12-25)
+     - overshoot 0.22 to 0.29%, PGOOD 41 to 270 us before the ramp ends with VOUT within
+       0.29% of its final value (``make ramps``, 2026-12-26)
    * - VIN from 0 V to its corner value in 10 us, EN low, no load and 1 mA
      - vinramp_off, ``vinramp_off_vout``
      - VOUT at most 4.8 mV once VIN has passed 1.5 V. Below about 0.9 V of VIN the clamp and the
