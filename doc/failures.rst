@@ -490,10 +490,10 @@ near 0 V takes, so GATE lagged VIN by 0.6 V and the pass device conducted into t
 discharge. Neither the shutdown bench, which starts from a regulated output, nor the vinramp
 bench, which ramps VIN with EN high, showed it.
 
-Both clamp devices at 8 um by 0.45 um left 37 to 55 mV, because the current that moves Cc flows
-on into VOUT, and 6.4 uA in 5 kOhm is 32 mV. A 1 kOhm discharge with the same clamp left 6.1 to
-6.7 mV, and 9.9 mV at ss with 2.0 V and wcs passives. The discharge is now 0.7 kOhm (rppd 6 um
-by 16 um with a 48 um switch), which leaves 0.55 to 4.8 mV at the four corners and 6.6 mV at the
-worst crossing (ss_hot at 2.0 V). The EN-pulse kick in the soft start rose from 1.6 to 2.5 mV to
-2.6 to 3.3 mV. Below about 0.9 V of VIN the clamp and the discharge switch still have too little
-gate drive, and the bench prints the peak that VOUT reaches there.
+Both clamp devices at 8 um by 0.45 um left 37 to 55 mV, because the current that moves Cc flows on
+into VOUT, and 6.4 uA in 5 kOhm is 32 mV. A 1 kOhm discharge with the same clamp left 6.1 to 6.7
+mV, and 9.9 mV at ss with 2.0 V and wcs passives. The discharge is now 0.7 kOhm (rppd 6 um by 16 um
+with a 48 um switch), which leaves 0.55 to 4.8 mV at the four corners and 6.6 mV at the worst of
+the three crossings run with it (ss_hot at 2.0 V). The EN-pulse kick in the soft start rose from
+1.6 to 2.5 mV to 2.6 to 3.3 mV. Below about 0.9 V of VIN the clamp and the discharge switch still
+have too little gate drive, and the bench prints the peak that VOUT reaches there.
