@@ -111,7 +111,9 @@ configuration in `signoff/`:
     make test
 
 A whole `.ci/run` took 283.5 CPU-minutes (user and system time), 49.0 minutes on 8 cores, in
-the clean-clone run at commit 36f6d39, above the 180 CPU-minutes that CI is meant to take.
+the clean-clone run at commit 36f6d39, above the 180 CPU-minutes that CI is meant to take. A
+later clean-clone run at 4dd46e8 on the same host wrote the same values.csv line for line and took
+343.5 CPU-minutes, 60.0 minutes on 8 cores.
 Clean-clone runs of nearly the same benches took 158 to 192 CPU-minutes on earlier hosts. On the
 host of the 36f6d39 run, four sequenced runs at tt (wake, wake_trim, en_pulse and dvdd) took
 640 s of CPU with the present pass stage and 604 s with the previous one, so most of the rise is
