@@ -91,12 +91,19 @@ the sequencer's flops work: a sg13g2_dfrbp_1 resets and captures from 0.5 V at s
 
 Trim code c selects tap c of the divider and sets the target to 1.2 V times (1 + (c - 4)/100).
 The comparator reads one fixed tap, the code 1 node, at 97% of 1.2 V, whatever the code.
+The trim brings the macro's own error back to 1.2 V. The trip is 97% of 1.2 V times VREF/0.5 V
+at every code, so a code that leaves VOUT below it gives no PGOOD: a part with no error at code 0
+fails the wake-up, as does a code below 4 chosen to trim out a high reference.
 
 The OTA and the comparator take the reference as VREFF, through the reference noise filter. The
 filter is bypassed, with VREFF tied to the VREF pin, while the good flag is low: in reset, through
 the wake, and from any fall of PG_CMP until a new count has passed. Once the good flag sets, FILT
 opens the bypass and the phases PH1 and PH2 move C1's charge onto C2 once every 800 cycles, which
 low-passes the reference at about 1 Hz (see the section on the filter).
+
+VREF must be at its final value by the time PGOOD rises. The filter's bypass opens then, VREFF
+follows VREF only at the filter's 1 Hz corner, and the comparator reads the same VREFF, so a
+reference still rising at that moment leaves VOUT off by its remaining error while PGOOD is high.
 
 Blocks
 ------
@@ -835,8 +842,9 @@ The count of 28 cycles is sized from the slowest settling that the wake bench me
 reaches 1% of its final value 10.7 to 19.1 us after RUN over the four corners, 0 to 2 mA, five
 mismatch samples at ss_hot and 2 mA, and the shifters' worst crossing. The margin from that
 moment to PGOOD is at least 9.8 us (rows ``wake_count_margin`` and ``wake_count_margin_spread``,
-at least 5 us), and the wake-up takes 38.5 to 42.5 us against the 60 us limit, at trim codes 0
-and 7 as well. These figures come from the extracted core, in ``signoff run signoff/matlo.toml``.
+at least 5 us), and the wake-up takes 38.5 to 42.5 us against the 60 us limit, also at codes 0
+and 7 with an output error that the code trims back to 1.2 V. These figures come from the
+extracted core, in ``signoff run signoff/matlo.toml``.
 
 Load steps
 ----------
@@ -916,12 +924,17 @@ figures are from ``signoff run signoff/matlo.toml``, except the 1 ms ramp:
      - en_pulse, ``en_pulse_*``
      - kick at most 3.3 mV, overshoot at most 0.36%, PGOOD cleared and never early (error at
        most 0.012%)
-   * - wake at trim codes 0 and 7, with the fixed power-good tap
+   * - wake with the fixed power-good tap, at codes 0 and 7 with an output error that the code
+       trims back to 1.2 V
      - wake_trim, ``wake_trim_*``
      - 38.5 to 42.5 us, overshoot at most 0.40%, PGOOD error at most 0.013%
    * - wake slow and cold with VIN at 2.0 V against DVDD at 1.08 V
      - wake, ``wake_worst_*``
      - 39.5 us, overshoot at most 0.27%
+
+With EN high, VIN ramps of 10 us and 1 ms are covered. A 200 us ramp fails: PGOOD rises while VIN
+still ramps, with VOUT more than 1% above its final value. A supply that ramps between 10 us and
+1 ms must raise EN once VIN has settled.
 
 The transients of these benches take their steps from the edges of their sources, with no
 global step limit. A limit of 20 ns is kept only where it is needed: in the sequenced wake

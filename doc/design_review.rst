@@ -291,6 +291,12 @@ Findings on the first cut
      - serious
      - Clamp 8 um by 0.45 um, discharge 0.7 kOhm.
      - Bench vinramp_off, row ``vinramp_off_vout``: 0.55 to 4.8 mV.
+   * - C12
+     - VIN ramped in 200 us with EN high, or VREF rising at PGOOD, leaves VOUT over 1% off with
+       PGOOD high; code 0 on an error-free part gives no PGOOD.
+     - serious
+     - Datasheet conditions on EN, trim and VREF.
+     - None.
 
 Findings on the reference noise filter
 --------------------------------------
