@@ -29,18 +29,11 @@ rmark mark 0 1k
 ven en_src 0 pwl(0 0 20u 0 20.005u {dvdd} 77u {dvdd} 77.005u 0 140u 0 140.005u {dvdd})
 xen en_drv en_src dvdd 0 sg13g2_buf_1
 ren en_drv en 1k
-rtrim2 dvdd trim2 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
 
 * The sequencer's bridges switch at half of the nominal dvdd, not of the ramping supply, and its
 * state does not follow dvdd. EN is held low while dvdd is below its range, so the asynchronous
 * reset keeps the logic in the state that a sequencer powered up with EN low would be in.
-xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood ph1 ph2 filt
-+ matlo_seqd
-xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok
-+ matlo_core
-xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
+.include $ROOT/benches/include/seq_core.inc
 .include $ROOT/benches/include/load.inc
 
 

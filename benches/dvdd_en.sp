@@ -28,18 +28,11 @@ rmark mark 0 1k
 
 xen en_drv dvdd dvdd 0 sg13g2_buf_1
 ren en_drv en 1k
-rtrim2 dvdd trim2 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
 
 * The bridges switch at half of the nominal dvdd and the sequencer's state does not follow dvdd,
 * so this bench shows the analog side of the power-up reset: VIN_OK stays low until dvdd has
 * passed the level at which the cells work. The logic side is the Icarus reset test.
-xseq dvdd 0 clk en vin_ok pg_cmp trim2 trim1 trim0 bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pgood ph1 ph2 filt
-+ matlo_seqd
-xcore vin 0 dvdd vref ibias en bias_en run sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ph1 ph2 filt vout pg_cmp vin_ok
-+ matlo_core
-xload_pgood pgood_buf pgood dvdd 0 sg13g2_buf_1
+.include $ROOT/benches/include/seq_core.inc
 .include $ROOT/benches/include/load.inc
 
 .control
